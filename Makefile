@@ -1,0 +1,53 @@
+# Runlad build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+BUILD = build
+CELLS = ladder sw_leg refbuf outbuf bias
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists check meas-test generated-test signoff function clean
+
+all: function
+
+# Schematic netlists of the leaf cells
+netlists: $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice) decoder-netlist
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Whole converter at typical
+function: netlists
+	signoff sim signoff/runlad.toml function --corner tt
+
+# Own tests, then sign-off on every configuration
+check: meas-test generated-test signoff
+
+meas-test:
+	tclsh tests/meas.test
+
+# Committed schematics equal what their writers type out now
+generated-test:
+	@rm -rf $(BUILD)/generated && mkdir -p $(BUILD)/generated
+	tclsh xschem/ladder_gen.tcl > $(BUILD)/generated/ladder.sch
+	python3 xschem/buffers_gen.py $(BUILD)/generated
+	python3 xschem/sw_leg_gen.py $(BUILD)/generated
+	@for file in ladder.sch refbuf.sch refbuf.sym outbuf.sch outbuf.sym sw_leg.sch sw_leg.sym; do \
+		cmp -s $(BUILD)/generated/$$file xschem/$$file || { echo "xschem/$$file differs from its writer's output"; exit 1; }; \
+	done
+	@echo "generated schematics: 7 passed, 0 failed"
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)
+
+include flow/decoder.mk

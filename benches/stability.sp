@@ -1,0 +1,124 @@
+Runlad buffer stability, loops broken in place by Tian's method
+.include spice/switch_array.spice
+.include benches/code_drive.spice
+
+* Supplies and reference
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREF VREFSRC 0 {vrefin}
+RREF VREFSRC VREFIN 1k
+
+* Switch lines from the bench, 1 mV per code
+VSEQ SEQ 0 0.256
+XLINES SEQ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5 line_drive
+
+* Converter wired as in runlad_analog, with a probe in each loop
+XBIAS IB_REF IB_OUT AVDD 0 bias
+XREFBUF VREFIN VREFB REFDRIVE IB_REF AVDD 0 refbuf
+VPREF REFDRIVE VREFB DC 0 AC 0
+IPREF 0 REFDRIVE DC 0 AC 0
+XSWITCH THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
++ LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
++ VREFB AVDD DVDD 0 switch_array
+XLADDER VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
++ 0 ladder
+XOUTBUF VLAD VOUT OUTDRIVE IB_OUT AVDD 0 outbuf
+VPOUT OUTDRIVE VOUT DC 0 AC 0
+IPOUT 0 OUTDRIVE DC 0 AC 0
+CL VOUT 0 10p
+
+.control
+set refbuf_worst = 1000
+set outbuf_worst = 1000
+set failures = 0
+foreach code 0 64 65 128 192 235 256 277 320 384 448 511
+  let sequence = $code / 1000
+  alter vseq dc = $&sequence
+  op
+  let lsb = v(vrefin) / 512
+  let ref_error = abs(v(vrefb) - v(vrefin)) / lsb
+  let out_error = abs(v(vlad) - $code * lsb) / lsb
+  let dead = (ref_error > 1) + (out_error > 4)
+  if dead > 0
+    echo "dead at code $code: VREFB off by $&ref_error LSB, VLAD off by $&out_error LSB"
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+
+* Reference buffer over 0, 64 ... 448, 511, 235 and 277, output buffer over 64, 65, 128 ... 448 and 511
+  set loops = ( refbuf outbuf )
+  if $code eq 0
+    set loops = ( refbuf )
+  end
+  if $code eq 65
+    set loops = ( outbuf )
+  end
+  if $code eq 235
+    set loops = ( refbuf )
+  end
+  if $code eq 277
+    set loops = ( refbuf )
+  end
+  foreach loop $loops
+    if $loop eq refbuf
+      set probe_v = vpref
+      set probe_i = ipref
+      set node = refdrive
+    else
+      set probe_v = vpout
+      set probe_i = ipout
+      set node = outdrive
+    end
+
+* Inject a voltage, then a current, at the amplifier output
+    alter $probe_v acmag = 1
+    ac dec 20 1 1g
+    set first = $curplot
+    let v1 = v($node)
+    let i1 = i($probe_v)
+    alter $probe_v acmag = 0
+    alter $probe_i acmag = 1
+    ac dec 20 1 1g
+    alter $probe_i acmag = 0
+    let v2 = v($node)
+    let i2 = i($probe_v)
+    let d = 2 * ({$first}.i1 * v2 - {$first}.v1 * i2) + {$first}.v1 + i2
+    let return_ratio = -1 / (1 - 1 / d)
+    let gain = mag(return_ratio)
+    let phase = cph(return_ratio) * 180 / pi
+    let gain_db = 20 * log10(gain[0])
+    let phase_dc = phase[0]
+    meas ac crossover when gain=1 fall=1
+    meas ac phase_cross find phase at=crossover
+    let margin = 180 + phase_cross
+    echo "$loop at code $code: loop gain $&gain_db dB, crossover $&crossover Hz, margin $&margin deg"
+
+* Reject a low loop gain, positive feedback or a wrapped phase
+    let bad = (gain_db < 60) + (abs(phase_dc) > 90) + (margin < 0) + (margin > 180)
+    if bad > 0
+      echo "$loop at code $code: no valid margin"
+      let count = $failures + 1
+      set failures = "$&count"
+    end
+    if $loop eq refbuf
+      if margin < $refbuf_worst
+        set refbuf_worst = "$&margin"
+      end
+    else
+      if margin < $outbuf_worst
+        set outbuf_worst = "$&margin"
+      end
+    end
+  end
+  destroy all
+end
+if $failures eq 0
+  let refbuf_pm_deg = $refbuf_worst
+  let outbuf_pm_deg = $outbuf_worst
+  print refbuf_pm_deg
+  print outbuf_pm_deg
+else
+  echo "stability bench failed in $failures cases"
+end
+.endc
+.end

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, against the specification and the locked limits, by working concrete failing cases through it. The table keeps each finding, its severity, the fix taken into the design and the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A start-up figure that compares the bias current with its own settled value passes a beta multiplier stuck at zero current.
+     - serious
+     - Started means the bias current within 10% of its value at 30 us and VREFB within 1 LSB of VREFIN. A run that never gets there prints no figure.
+     - ``startup`` row at every corner (``benches/startup.sp``). The planted fault ``bias_no_startup`` must fail it. The zero-state start, 1 ms ramp and brown-out runs are listed in ``signoff/pending`` under ``supply_sequences``.
+   * - 2
+     - A dead or stuck output passes settling, offset and glitch with a zero or negative figure.
+     - serious
+     - Every bench first shows the converter alive and prints nothing otherwise. The measurement rejects flat and dead records, records with no excursion after the edge, and a final value off its code's level.
+     - Every bench's alive check. The measurement's own tests (``tests/meas.test``) include a flat record and a record stuck at code 64 for linearity and settling, and a dead output for glitch, all of which must fail.
+   * - 3
+     - With AVDD up and DVDD absent, the cross-coupled level shifters keep random states and VOUT can sit anywhere.
+     - serious
+     - The DVDD-present detector in the AVDD domain forces every leg to pull down below about 0.8 V, and presets each shifter's latch to the pull-down state. RST_N is held low through the DVDD ramp.
+     - Detector and preset are in ``spice/switch_array.spice`` and ``xschem/sw_leg.sch``. The whole-converter supply-order runs (AVDD first, DVDD first, DVDD dip) are not built yet and are listed under ``supply_sequences``.
+   * - 4
+     - At the fast corner the drivers, latches and pull-downs see 3.6 V across the gate, above the 3.3 V rating.
+     - serious
+     - Rated lengths (0.6 um NMOS, 0.5 um PMOS) wherever the full supply appears, and no node above AVDD. The design note records the rating conflict.
+     - ``leg_overshoot`` row of ``benches/switch_leg.sp`` at every corner, held to AVDD plus 50 mV.
+   * - 5
+     - The level shifter cannot flip at DVDD 1.08 V with AVDD 3.6 V at slow and -40 C.
+     - serious
+     - An sg13_lv input NMOS under an sg13_hv cascode gated by DVDD.
+     - ``benches/switch_leg.sp`` runs in CI at tt, slow and fast. The crossing itself (ss, -40 C, 3.6 V, 1.08 V) is a run outside CI, listed under ``corner_crossings`` until it is recorded.
+   * - 6
+     - The stability list missed the reference buffer's heaviest loads and put the output buffer at code 0, and a wrapped phase passed.
+     - serious
+     - Reference buffer over 0, 64 ... 448, 511, 235 and 277, output buffer over 64, 65, 128 ... 448 and 511. The bench rejects a missing crossover, less than 60 dB of loop gain, positive feedback at DC and a margin outside 0 to 180 degrees.
+     - ``pm_refbuf`` and ``pm_outbuf`` rows at every corner (``benches/stability.sp``). The planted copy with the output buffer's bias removed is not built yet (``fault_outbuf_unbiased``).
+   * - 7
+     - The supply code set missed the ladder current's true peak at codes 235 and 277, and a negative or dead current passed.
+     - moderate
+     - Codes 64 J + B with B in 0, 21, 31, 32, 43 and 63. Currents printed as drawn, after the alive check.
+     - ``supply_current`` row (``benches/supply.sp``). The DC sweep that shows the peak lies inside the set is not built yet (``supply_code_search``).
+   * - 8
+     - Capacitance-only extraction hides wire resistance in the legs and rails.
+     - serious
+     - Layout rules on leg and rail resistance, printed by the layout script.
+     - Layout is not built yet (``layout``).
+   * - 9
+     - The output buffer's bottom end at fast and 125 C, where its output device reaches triode and its input pair leaves saturation.
+     - serious
+     - Input pair's n-well on AVDD, and 50 mV of headroom on the output device at code 64 at fast.
+     - ``pm_outbuf`` and ``function`` rows at fast, which include code 64. The 3.0 V and 125 C crossing is listed under ``corner_crossings``.
+   * - 10
+     - Settling closed only at typical.
+     - serious
+     - Output buffer sized at the slow corner (2 V/us, 1.5 MHz).
+     - ``settling`` row at every corner, slow included.
+   * - 11
+     - The drawn core has no locked limits of its own for its kind analog configuration.
+     - serious
+     - A limits file for the core, locked before layout.
+     - Not built yet (``layout``). The locked file has to be provided before the core is drawn.
+   * - 12
+     - The model takes an offset per corner, but only typical measured one.
+     - moderate
+     - The model's characterisation measures VOUT - VLAD at codes 64 and 511 at each corner.
+     - Not built yet (``model``).
+   * - 13
+     - A glitch figure that counts only area outside the band between levels reads a 44 pV s glitch as 3.4 pV s.
+     - moderate
+     - The larger lobe of VOUT minus a reference buffer's clean 1 LSB step.
+     - ``glitch-44`` in ``tests/meas.test`` reads a synthetic filtered 44 pV s glitch as 44 within 5. The ``glitch`` stretch row runs in CI on the schematic ladder.
+   * - 14
+     - Pull-up and pull-down on-resistances that differ make each leg's resistance depend on its state.
+     - moderate
+     - Within 10 ohm of each other at every corner, leg poly centred on their mean.
+     - ``leg_ron_balance`` row at every corner (``benches/switch_leg.sp``), and the ``inl`` rows at slow and fast.
+   * - 15
+     - The CI table under-costed the long transients.
+     - moderate
+     - Clock pulsed only at loads, DC where a static figure serves, faults aimed at short benches.
+     - The whole CI run's time is recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At slow and -40 C the detector releases the legs at 0.8 V of DVDD, before any level shifter can overturn a latch that woke in the wrong state, so VOUT can sit at any code for some 140 us.
+     - serious
+     - The detector presets each shifter's latch to the pull-down state, not only its driver, so a released leg stays down until its shifter flips it.
+     - Preset in ``xschem/sw_leg.sch``. The supply-sequence runs at -40 C with latches started high, held to code 64's level, are not built yet (``supply_sequences``).
+   * - 2
+     - Wire resistance in the ladder's N5-to-VLAD bridge is in no rule or estimate, and 90 ohm of it gives 0.29 LSB of DNL.
+     - serious
+     - The layout rules will limit the bridge and VLAD wiring to 2 ohm, vias included, add it to the linearity estimate, and the layout script will fail above any wiring limit.
+     - Layout is not built yet (``layout_bridge_wiring``).

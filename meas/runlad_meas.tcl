@@ -1,0 +1,323 @@
+#!/usr/bin/env tclsh
+# Runlad measurement
+
+namespace eval ::meas {
+    variable first_code 16
+    variable last_code 511
+    variable settle_band 1.17e-3
+    variable settle_hold 5e-6
+}
+
+# Read a record of numeric columns
+proc ::meas::read_record {path columns} {
+    if {![file readable $path]} {
+        error "record $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $rows] == 0 && ![string is double -strict [lindex $words 0]]} {
+            # Column names written by wrdata
+            continue
+        }
+        if {[llength $words] != $columns} {
+            error "$path line $number: expected $columns columns, found [llength $words]"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "$path line $number: '$word' is not a number"
+            }
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] == 0} {
+        error "record $path holds no data"
+    }
+    return $rows
+}
+
+# Map codes to voltages, one entry per code
+proc ::meas::code_table {rows} {
+    set table [dict create]
+    foreach row $rows {
+        lassign $row code voltage
+        set rounded [expr {round($code)}]
+        if {abs($code - $rounded) > 1e-3} {
+            error "code $code is not a whole number"
+        }
+        if {[dict exists $table $rounded]} {
+            error "code $rounded appears twice"
+        }
+        dict set table $rounded $voltage
+    }
+    return $table
+}
+
+# DNL and INL over codes 16 to 511, endpoint fit
+proc ::meas::linearity {rows vref} {
+    variable first_code
+    variable last_code
+    set table [code_table $rows]
+    for {set code $first_code} {$code <= $last_code} {incr code} {
+        if {![dict exists $table $code]} {
+            error "record is truncated: code $code is missing"
+        }
+    }
+    set v_first [dict get $table $first_code]
+    set v_last [dict get $table $last_code]
+    set lsb [expr {($v_last - $v_first) / double($last_code - $first_code)}]
+    set expected [expr {$vref / 512.0}]
+
+    # Reject a flat, dead or inverted ladder
+    if {$lsb < 0.8 * $expected || $lsb > 1.2 * $expected} {
+        error [format "LSB of %.4g mV is not the converter's %.4g mV: the record is flat, dead or inverted" \
+            [expr {$lsb * 1e3}] [expr {$expected * 1e3}]]
+    }
+
+    set dnl_worst 0.0
+    set dnl_code $first_code
+    set inl_worst 0.0
+    set inl_code $first_code
+    set previous $v_first
+    for {set code [expr {$first_code + 1}]} {$code <= $last_code} {incr code} {
+        set voltage [dict get $table $code]
+        set dnl [expr {($voltage - $previous) / $lsb - 1.0}]
+        set inl [expr {($voltage - $v_first - ($code - $first_code) * $lsb) / $lsb}]
+        if {abs($dnl) > abs($dnl_worst)} {
+            set dnl_worst $dnl
+            set dnl_code $code
+        }
+        if {abs($inl) > abs($inl_worst)} {
+            set inl_worst $inl
+            set inl_code $code
+        }
+        set previous $voltage
+    }
+    return [dict create dnl_lsb [expr {abs($dnl_worst)}] inl_lsb [expr {abs($inl_worst)}] \
+        dnl_signed $dnl_worst dnl_code $dnl_code inl_signed $inl_worst inl_code $inl_code lsb $lsb]
+}
+
+# Linear interpolation of a time record
+proc ::meas::value_at {rows time column} {
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t >= $time} {
+            if {$previous eq {}} {
+                return [lindex $row $column]
+            }
+            set t0 [lindex $previous 0]
+            set v0 [lindex $previous $column]
+            set v1 [lindex $row $column]
+            if {$t == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous $row
+    }
+    error "record is truncated: it ends at [lindex $previous 0] s, before $time s"
+}
+
+# Check that time runs forward
+proc ::meas::check_time {rows} {
+    set last -inf
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $last} {
+            error "time runs backwards at $t s"
+        }
+        set last $t
+    }
+}
+
+# Rising crossings of the clock through half its swing
+proc ::meas::clock_edges {rows column} {
+    set low inf
+    set high -inf
+    foreach row $rows {
+        set value [lindex $row $column]
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    if {$high - $low < 0.5} {
+        error "CLK never switches in the record"
+    }
+    set half [expr {0.5 * ($low + $high)}]
+    set edges {}
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            if {$v0 < $half && $value >= $half} {
+                lappend edges [expr {$t0 + ($half - $v0) * ($t - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $t $value]
+    }
+    if {[llength $edges] == 0} {
+        error "no rising CLK edge in the record"
+    }
+    return $edges
+}
+
+# Settling time after the last CLK edge, which loads the final code
+proc ::meas::settling {rows level lsb} {
+    variable settle_band
+    variable settle_hold
+    check_time $rows
+    set edge [lindex [clock_edges $rows 2] end]
+    set final [value_at $rows [expr {$edge + $settle_hold}] 1]
+    if {abs($final - $level) > 2.0 * $lsb} {
+        error [format "final value %.4f V is not the loaded code's %.4f V" $final $level]
+    }
+    set last_out {}
+    foreach row $rows {
+        lassign $row t voltage
+        if {$t < $edge} {
+            continue
+        }
+        if {$t > $edge + $settle_hold} {
+            break
+        }
+        if {abs($voltage - $final) > $settle_band} {
+            set last_out $t
+        }
+    }
+    if {$last_out eq {}} {
+        error "no excursion after the edge at $edge s: the output never moved"
+    }
+    return [dict create settle_us [expr {($last_out - $edge) * 1e6}] final $final edge $edge]
+}
+
+# Larger lobe of output minus reference after each CLK edge where the reference steps
+proc ::meas::glitch {rows window lsb} {
+    check_time $rows
+    set worst 0.0
+    set stepped 0
+    foreach edge [clock_edges $rows 3] {
+        set start [expr {$edge - 0.1 * $window}]
+        set stop [expr {$edge + $window}]
+        set before_out [value_at $rows $start 1]
+        set before_ref [value_at $rows $start 2]
+        set after_out [value_at $rows $stop 1]
+        set after_ref [value_at $rows $stop 2]
+        set step_out [expr {$after_out - $before_out}]
+        set step_ref [expr {$after_ref - $before_ref}]
+        if {abs($step_ref) < 0.5 * $lsb} {
+            continue
+        }
+        incr stepped
+
+        # Reject an output that does not follow the reference step
+        if {abs($step_out - $step_ref) > 0.5 * abs($step_ref)} {
+            error [format "output moved %.3g mV where the reference moved %.3g mV at %g s" \
+                [expr {$step_out * 1e3}] [expr {$step_ref * 1e3}] $edge]
+        }
+
+        # Remove the static step difference in the reference's own shape
+        set residual [expr {$step_out - $step_ref}]
+        set positive 0.0
+        set negative 0.0
+        set previous {}
+        foreach row $rows {
+            lassign $row t out ref
+            if {$t < $start || $t > $stop} {
+                continue
+            }
+            set shape [expr {($ref - $before_ref) / $step_ref}]
+            set difference [expr {$out - $before_out - ($ref - $before_ref) - $residual * $shape}]
+            if {$previous ne {}} {
+                lassign $previous t0 d0
+                set area [expr {0.5 * ($difference + $d0) * ($t - $t0)}]
+                if {$area > 0} {
+                    set positive [expr {$positive + $area}]
+                } else {
+                    set negative [expr {$negative - $area}]
+                }
+            }
+            set previous [list $t $difference]
+        }
+        set lobe [expr {max($positive, $negative)}]
+        if {$lobe > $worst} {
+            set worst $lobe
+        }
+    }
+    if {$stepped == 0} {
+        error "the reference does not step at any CLK edge"
+    }
+    return [dict create impulse_pvs [expr {$worst * 1e12}] edges $stepped]
+}
+
+# Print figures as name = value
+proc ::meas::report {figures names} {
+    foreach name $names {
+        puts [format "%s = %.6g" $name [dict get $figures $name]]
+    }
+}
+
+# Parse -name value options
+proc ::meas::options {arguments defaults} {
+    set options $defaults
+    foreach {name value} $arguments {
+        set key [string trimleft $name -]
+        if {![dict exists $defaults $key]} {
+            error "unknown option $name"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
+proc ::meas::main {arguments} {
+    set usage "usage: runlad_meas.tcl linearity|settling|glitch RECORD ?-option value ...?"
+    if {[llength $arguments] < 2 || [llength $arguments] % 2 != 0} {
+        error $usage
+    }
+    lassign $arguments kind path
+    set rest [lrange $arguments 2 end]
+    switch -- $kind {
+        linearity {
+            set options [options $rest {vref 1.2}]
+            set figures [linearity [read_record $path 2] [dict get $options vref]]
+            puts "worst DNL at code [dict get $figures dnl_code], worst INL at code [dict get $figures inl_code]"
+            report $figures {dnl_lsb inl_lsb}
+        }
+        settling {
+            set options [options $rest {code 511 vref 1.2}]
+            set lsb [expr {[dict get $options vref] / 512.0}]
+            set level [expr {[dict get $options code] * $lsb}]
+            set figures [settling [read_record $path 3] $level $lsb]
+            puts "CLK edge at [dict get $figures edge] s, final value [dict get $figures final] V"
+            report $figures {settle_us}
+        }
+        glitch {
+            set options [options $rest {window 2e-6 vref 1.2}]
+            set lsb [expr {[dict get $options vref] / 512.0}]
+            set figures [glitch [read_record $path 4] [dict get $options window] $lsb]
+            puts "glitch measured at [dict get $figures edges] CLK edges"
+            report $figures {impulse_pvs}
+        }
+        default {
+            error $usage
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::meas::main $argv} message]} {
+        puts stderr "runlad_meas: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,379 @@
+# Measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas runlad_meas.tcl]
+set cases [file join $root tests cases]
+file mkdir $cases
+
+set vref 1.2
+set lsb [expr {$vref / 512.0}]
+
+# Write one case record
+proc write_case {name rows} {
+    global cases
+    set path [file join $cases $name]
+    set channel [open $path w]
+    puts $channel "# written by tests/meas.test"
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return $path
+}
+
+# Ideal ramp with optional bumps: list of {first count offset_lsb}
+# Bumps come in uneven pairs so that no two codes tie for the worst
+proc ramp {{bumps {}}} {
+    global lsb
+    set rows {}
+    for {set code 0} {$code < 512} {incr code} {
+        set level $code
+        foreach bump $bumps {
+            lassign $bump first count offset
+            if {$code >= $first && $code < $first + $count} {
+                set level [expr {$level + $offset}]
+            }
+        }
+        lappend rows [list $code [expr {$level * $lsb}]]
+    }
+    return $rows
+}
+
+# Run the command line as a separate process
+proc run_meas {args} {
+    global root
+    set script [file join $root meas runlad_meas.tcl]
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# Linearity
+
+test linearity-ideal {ideal ramp reads zero} -body {
+    set path [write_case ideal_ramp.txt [ramp]]
+    set figures [::meas::linearity [::meas::read_record $path 2] $vref]
+    list [near [dict get $figures dnl_lsb] 0 1e-9] [near [dict get $figures inl_lsb] 0 1e-9]
+} -result {1 1}
+
+test linearity-missing-code {a code with no step reads DNL -1 at that code} -body {
+    set rows [ramp]
+    lset rows 300 1 [lindex $rows 299 1]
+    set path [write_case missing_code.txt $rows]
+    set figures [::meas::linearity [::meas::read_record $path 2] $vref]
+    list [format %.3f [dict get $figures dnl_signed]] [dict get $figures dnl_code] \
+        [format %.3f [dict get $figures inl_signed]] [dict get $figures inl_code]
+} -result {-1.000 300 -1.000 300}
+
+test linearity-swapped-segments {two thermometer segments in swapped order} -body {
+    set rows [ramp]
+    for {set code 128} {$code < 192} {incr code} {
+        lset rows $code 1 [expr {($code + 64) * $lsb}]
+        lset rows [expr {$code + 64}] 1 [expr {$code * $lsb}]
+    }
+    set path [write_case swapped_segments.txt $rows]
+    set figures [::meas::linearity [::meas::read_record $path 2] $vref]
+    list [format %.2f [dict get $figures dnl_signed]] [dict get $figures dnl_code] \
+        [format %.2f [dict get $figures inl_lsb]]
+} -result {-128.00 192 64.00}
+
+test linearity-reversed-lines {record order does not matter} -body {
+    set path [write_case reversed_lines.txt [lreverse [ramp {{100 10 0.3} {110 10 0.1}}]]]
+    set figures [::meas::linearity [::meas::read_record $path 2] $vref]
+    list [format %.3f [dict get $figures dnl_signed]] [dict get $figures dnl_code]
+} -result {0.300 100}
+
+test linearity-worst-first {larger error first, smaller later} -body {
+    set path [write_case worst_first.txt [ramp {{100 10 -0.45} {110 10 -0.15} {400 10 0.3} {410 10 0.1}}]]
+    set figures [::meas::linearity [::meas::read_record $path 2] $vref]
+    list [format %.3f [dict get $figures dnl_lsb]] [format %.3f [dict get $figures dnl_signed]] \
+        [dict get $figures dnl_code] [format %.3f [dict get $figures inl_signed]]
+} -result {0.450 -0.450 100 -0.450}
+
+test linearity-worst-last {smaller error first, larger later} -body {
+    set path [write_case worst_last.txt [ramp {{100 10 0.3} {110 10 0.1} {400 10 -0.45} {410 10 -0.15}}]]
+    set figures [::meas::linearity [::meas::read_record $path 2] $vref]
+    list [format %.3f [dict get $figures dnl_lsb]] [format %.3f [dict get $figures dnl_signed]] \
+        [dict get $figures dnl_code] [format %.3f [dict get $figures inl_signed]]
+} -result {0.450 -0.450 400 -0.450}
+
+test linearity-gain-error {a scaled ramp keeps DNL at zero} -body {
+    set rows {}
+    foreach row [ramp] {
+        lappend rows [list [lindex $row 0] [expr {0.95 * [lindex $row 1] + 0.01}]]
+    }
+    set path [write_case scaled_ramp.txt $rows]
+    set figures [::meas::linearity [::meas::read_record $path 2] $vref]
+    near [dict get $figures dnl_lsb] 0 1e-9
+} -result 1
+
+test linearity-truncated {a record that stops early fails} -body {
+    set path [write_case truncated_ramp.txt [lrange [ramp] 0 400]]
+    run_meas linearity $path
+} -match glob -result {1 *truncated*code 401*}
+
+test linearity-flat {a flat record fails} -body {
+    set rows {}
+    for {set code 0} {$code < 512} {incr code} {
+        lappend rows [list $code 0.6]
+    }
+    run_meas linearity [write_case flat_ramp.txt $rows]
+} -match glob -result {1 *flat, dead or inverted*}
+
+test linearity-stuck-64 {a record that never leaves code 64 fails} -body {
+    set rows {}
+    for {set code 0} {$code < 512} {incr code} {
+        lappend rows [list $code [expr {64 * $lsb}]]
+    }
+    run_meas linearity [write_case stuck_64_ramp.txt $rows]
+} -match glob -result {1 *flat, dead or inverted*}
+
+test linearity-inverted {a falling ramp fails} -body {
+    set rows {}
+    foreach row [ramp] {
+        lappend rows [list [lindex $row 0] [expr {$vref - [lindex $row 1]}]]
+    }
+    run_meas linearity [write_case inverted_ramp.txt $rows]
+} -match glob -result {1 *flat, dead or inverted*}
+
+test linearity-garbled {a garbled line fails} -body {
+    set rows [ramp]
+    lset rows 200 1 0.46x
+    run_meas linearity [write_case garbled_ramp.txt $rows]
+} -match glob -result {1 *is not a number*}
+
+test linearity-missing-file {a missing record fails} -body {
+    run_meas linearity [file join $cases no_such_record.txt]
+} -match glob -result {1 *missing or unreadable*}
+
+test linearity-command-line {the command prints both figures} -body {
+    set output [lindex [run_meas linearity [write_case bump_ramp.txt [ramp {{250 5 0.2}}]]] 1]
+    list [format %.3f [figure $output dnl_lsb]] [format %.3f [figure $output inl_lsb]]
+} -result {0.200 0.200}
+
+# Settling
+
+set edge 2e-6
+set tau 0.1e-6
+set delay 0.05e-6
+
+# Clock level at time t, one pulse starting at each edge
+proc clock_at {t edges} {
+    foreach edge $edges {
+        if {$t >= $edge - 0.5e-9 && $t < $edge + 10e-9} {
+            return 1.2
+        }
+    }
+    return 0.0
+}
+
+# Exponential step from code 64 to 511, with optional pulses {time width height}
+proc step_record {{pulses {}} {stop 8e-6} {final_code 511}} {
+    global edge tau delay lsb
+    set start [expr {64 * $lsb}]
+    set final [expr {$final_code * $lsb}]
+    set rows {}
+    for {set index 0} {$index * 1e-9 <= $stop} {incr index} {
+        set t [expr {$index * 1e-9}]
+        if {$t < $edge + $delay} {
+            set value $start
+        } else {
+            set value [expr {$final + ($start - $final) * exp(-($t - $edge - $delay) / $tau)}]
+        }
+        foreach pulse $pulses {
+            lassign $pulse at width height
+            if {$t >= $at && $t < $at + $width} {
+                set value [expr {$value + $height}]
+            }
+        }
+        lappend rows [list $t $value [clock_at $t [list $edge]]]
+    }
+    return $rows
+}
+
+test settling-exponential {time constant of 0.1 us reads its known answer} -body {
+    set path [write_case settle_exponential.txt [step_record]]
+    set figures [::meas::settling [::meas::read_record $path 3] [expr {511 * $lsb}] $lsb]
+    set expected [expr {($delay + $tau * log((511 - 64) * $lsb / 1.17e-3)) * 1e6}]
+    near [dict get $figures settle_us] $expected 0.005
+} -result 1
+
+test settling-late-small {a late small excursion sets the time} -body {
+    set path [write_case settle_late_small.txt [step_record {{1.5e-6 0.2e-6 -5e-3} {3.5e-6 0.1e-6 2e-3}}]]
+    set figures [::meas::settling [::meas::read_record $path 3] [expr {511 * $lsb}] $lsb]
+    near [dict get $figures settle_us] 1.6 0.005
+} -result 1
+
+test settling-late-large {a late large excursion sets the time} -body {
+    set path [write_case settle_late_large.txt [step_record {{3.5e-6 0.1e-6 -5e-3} {2.9e-6 0.1e-6 2e-3}}]]
+    set figures [::meas::settling [::meas::read_record $path 3] [expr {511 * $lsb}] $lsb]
+    near [dict get $figures settle_us] 1.6 0.005
+} -result 1
+
+test settling-before-edge {an excursion before the edge is ignored} -body {
+    set path [write_case settle_before_edge.txt [step_record {{0.5e-6 0.3e-6 0.5}}]]
+    set output [lindex [run_meas settling $path] 1]
+    expr {[figure $output settle_us] < 1.0}
+} -result 1
+
+test settling-edge-time {the CLK edge is found at its half-swing crossing} -body {
+    set path [write_case settle_edge_time.txt [step_record]]
+    set figures [::meas::settling [::meas::read_record $path 3] [expr {511 * $lsb}] $lsb]
+    near [dict get $figures edge] $edge 1e-9
+} -result 1
+
+test settling-truncated {a record that ends before the final value fails} -body {
+    run_meas settling [write_case settle_truncated.txt [step_record {} 5e-6]]
+} -match glob -result {1 *truncated*}
+
+test settling-flat {a flat record at the final level fails} -body {
+    set rows {}
+    for {set index 0} {$index <= 8000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend rows [list $t [expr {511 * $lsb}] [clock_at $t [list $edge]]]
+    }
+    run_meas settling [write_case settle_flat.txt $rows]
+} -match glob -result {1 *no excursion*}
+
+test settling-stuck-64 {a record that never leaves code 64 fails} -body {
+    run_meas settling [write_case settle_stuck_64.txt [step_record {} 8e-6 64]]
+} -match glob -result {1 *not the loaded code*}
+
+test settling-no-clock {a record with no CLK edge fails} -body {
+    set rows {}
+    foreach row [step_record] {
+        lappend rows [list [lindex $row 0] [lindex $row 1] 0.0]
+    }
+    run_meas settling [write_case settle_no_clock.txt $rows]
+} -match glob -result {1 *CLK never switches*}
+
+test settling-garbled {a record with a missing column fails} -body {
+    set rows [step_record]
+    lset rows 10 [list 2e-8 0.15]
+    run_meas settling [write_case settle_garbled.txt $rows]
+} -match glob -result {1 *expected 3 columns*}
+
+# Glitch
+
+# Reference steps one LSB up then down with 0.1 us filtering
+# The output takes gain times the reference step and adds lobes {delay area_pvs}
+proc glitch_record {edges lobes {stop 8e-6} {gain 1.0} {load_edges {}}} {
+    global lsb tau
+    set rows {}
+    for {set index 0} {$index * 1e-9 <= $stop} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set step 0.0
+        set sign 1
+        foreach edge $edges {
+            if {$t >= $edge} {
+                set x [expr {($t - $edge) / $tau}]
+                set step [expr {$step + $sign * $lsb * (1 - exp(-$x))}]
+            }
+            set sign [expr {-$sign}]
+        }
+        set reference [expr {255 * $lsb + $step}]
+        set out [expr {255 * $lsb + 0.003 + $gain * $step}]
+        foreach lobe $lobes {
+            lassign $lobe at area
+            if {$t >= $at} {
+                # Filtered lobe x exp(-x), whose area is height times tau
+                set x [expr {($t - $at) / $tau}]
+                set out [expr {$out + $area * 1e-12 / $tau * $x * exp(-$x)}]
+            }
+        }
+        lappend rows [list $t $out $reference [clock_at $t [concat $load_edges $edges]]]
+    }
+    return $rows
+}
+
+test glitch-44 {a filtered glitch of 44 pV s reads 44} -body {
+    set path [write_case glitch_44.txt [glitch_record {2e-6} {{2e-6 44}}]]
+    set output [lindex [run_meas glitch $path] 1]
+    near [figure $output impulse_pvs] 44 5
+} -result 1
+
+test glitch-negative-larger {negative lobe larger than positive} -body {
+    set path [write_case glitch_negative_larger.txt [glitch_record {2e-6} {{2e-6 20} {2.4e-6 -44}}]]
+    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    near [dict get $figures impulse_pvs] 44 5
+} -result 1
+
+test glitch-positive-larger {positive lobe larger than negative} -body {
+    set path [write_case glitch_positive_larger.txt [glitch_record {2e-6} {{2e-6 -20} {2.4e-6 44}}]]
+    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    near [dict get $figures impulse_pvs] 44 5
+} -result 1
+
+test glitch-two-edges-first {larger glitch on the first of two edges} -body {
+    set path [write_case glitch_first_edge.txt [glitch_record {1e-6 5e-6} {{1e-6 30} {5e-6 10}}]]
+    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    list [near [dict get $figures impulse_pvs] 30 3] [dict get $figures edges]
+} -result {1 2}
+
+test glitch-two-edges-second {larger glitch on the second of two edges} -body {
+    set path [write_case glitch_second_edge.txt [glitch_record {1e-6 5e-6} {{1e-6 10} {5e-6 30}}]]
+    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    list [near [dict get $figures impulse_pvs] 30 3] [dict get $figures edges]
+} -result {1 2}
+
+test glitch-load-edge-skipped {a CLK edge with no reference step is not measured} -body {
+    set path [write_case glitch_load_edge.txt [glitch_record {3e-6} {{0.5e-6 80} {3e-6 12}} 6e-6 1.0 {0.5e-6}]]
+    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    list [near [dict get $figures impulse_pvs] 12 2] [dict get $figures edges]
+} -result {1 1}
+
+test glitch-clean {a clean step reads near zero} -body {
+    set path [write_case glitch_clean.txt [glitch_record {2e-6} {}]]
+    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    near [dict get $figures impulse_pvs] 0 0.1
+} -result 1
+
+test glitch-step-error {a step 0.2 LSB larger than the reference is no glitch} -body {
+    set path [write_case glitch_step_error.txt [glitch_record {2e-6} {} 8e-6 1.2]]
+    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    near [dict get $figures impulse_pvs] 0 0.5
+} -result 1
+
+test glitch-dead-output {an output that does not follow the step fails} -body {
+    set rows {}
+    foreach row [glitch_record {2e-6} {}] {
+        lset row 1 0.0
+        lappend rows $row
+    }
+    run_meas glitch [write_case glitch_dead_output.txt $rows]
+} -match glob -result {1 *output moved*}
+
+test glitch-flat {a flat record fails} -body {
+    set rows {}
+    for {set index 0} {$index <= 6000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend rows [list $t 0.6 0.6 [clock_at $t {2e-6}]]
+    }
+    run_meas glitch [write_case glitch_flat.txt $rows]
+} -match glob -result {1 *does not step at any CLK edge*}
+
+test glitch-truncated {a record that ends inside the window fails} -body {
+    run_meas glitch [write_case glitch_truncated.txt [glitch_record {2e-6} {{2e-6 44}} 3e-6]]
+} -match glob -result {1 *truncated*}
+
+# Report and exit
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "meas: $passed passed, $failed failed"
+if {$failed > 0} {
+    exit 1
+}

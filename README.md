@@ -1,0 +1,81 @@
+# Runlad
+
+Runlad is a 9-bit voltage-identification DAC on IHP SG13G2. It sets the reference of a processor's core-supply regulator from a code written by the power manager. With the 1.2 V reference the output runs from 0.150 V at code 64 to 1.198 V at code 511 in steps of 2.34 mV, into 10 pF.
+
+The converter is a segmented R-2R ladder: the three MSBs drive seven equal thermometer legs and the six LSBs stay binary. Every leg is sized by the reciprocity theorem, and each leg's poly is shortened by its own switch's on-resistance, so the unsymmetric ladder and its switches are designed together. `doc/design_note.rst` derives every leg.
+
+```
+ CODE[8:0] LOAD CLK RST_N          VREFIN (1.2 V, 1 kohm source)
+        |  (DVDD)                        |
+   +----v-----+  THERM[6:0]        +-----v-----+
+   | decoder  |  BIN[5:0]          |  refbuf   |--> VREFB (sensed at the ladder)
+   +----+-----+                    +-----------+     |
+        |                                            |
+   +----v------------------------------------------v-+
+   | switch_array: 14 x sw_leg (level shifter,        |
+   | break-before-make driver, switch pair) and the   |
+   | DVDD-present detector                            |
+   +----+---------------------------------------------+
+        | 14 leg ends
+   +----v-----+  VLAD   +-----------+
+   |  ladder  |-------->|  outbuf   |--> VOUT (10 pF)
+   +----------+         +-----------+
+   bias: beta multiplier with start-up, feeds refbuf and outbuf
+```
+
+## Ports
+
+| Port | Direction | Range | Use |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply, switch drivers |
+| DVDD | supply | 1.08 to 1.32 V | decoder and level-shifter inputs |
+| VSS | ground | 0 V | one ground for both supplies |
+| VREFIN | input | 1.2 V | reference, from a source of 1 kohm |
+| CODE[8:0] | input | DVDD logic | code |
+| LOAD | input | DVDD logic | takes CODE on the next rising CLK edge |
+| CLK | input | DVDD logic | update clock, 50 MHz at most |
+| RST_N | input | DVDD logic | active low, sets code 64; hold it low while DVDD ramps |
+| VOUT | output | 0.15 to 1.2 V | buffered output, 10 pF load |
+
+## Results
+
+RESULTS_TABLE
+
+## Building and checking
+
+You need the machine's EDA tools (ngspice, xschem, Yosys, the IHP SG13G2 PDK under `PDK_ROOT`) and `signoff`, the project's sign-off tool. `signoff` judges every figure against the locked limits in `signoff/runlad.limits.toml`; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the one list of what is not met or not built yet.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematics, maps the decoder and runs the whole converter at typical (`signoff sim signoff/runlad.toml function --corner tt`) |
+| `make check` | runs the measurement's own tests (`tests/meas.test`, tcltest) and `signoff run` on every configuration in `signoff/` |
+
+`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending`. CI_TIME_LINE
+
+To work on one bench at one corner, run for example `signoff sim signoff/runlad.toml settling --corner tt`.
+
+## Layout of the project
+
+| Folder | Holds |
+|---|---|
+| `xschem/` | leaf schematics and symbols (`ladder`, `sw_leg`, `refbuf`, `outbuf`, `bias`), the writers of the regular ones, and `xschemrc` |
+| `spice/` | `switch_array.spice` and the top level `runlad.spice`, written by hand |
+| `rtl/` | the decoder in SystemVerilog |
+| `flow/` | the decoder's mapping onto the sg13g2 standard cells (`make decoder-netlist`) |
+| `meas/` | the Tcl measurement of DNL, INL, settling time and glitch impulse |
+| `benches/` | ngspice decks, one for each bench that the limits name, and the switch-leg bench |
+| `signoff/` | the configuration, the copy of the locked limits and `pending` |
+| `tests/` | the measurement's tests, their generated cases in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | design note, design review and the notes on design failures |
+
+## Measurement
+
+`meas/runlad_meas.tcl` reads a record and prints its figure as `name = value`:
+
+```
+tclsh meas/runlad_meas.tcl linearity RECORD -vref 1.2   # codes and VLAD: dnl_lsb, inl_lsb
+tclsh meas/runlad_meas.tcl settling RECORD -vref 1.2    # time, VOUT, CLK: settle_us
+tclsh meas/runlad_meas.tcl glitch RECORD -vref 1.2      # time, VOUT, reference VOUT, CLK: impulse_pvs
+```
+
+It exits non-zero with a message on a missing, truncated, garbled, flat or dead record, and never prints a figure for one. DNL and INL use the endpoint fit over codes 16 to 511. Settling runs from the last rising CLK edge to the last time VOUT lies more than 1.17 mV from its value 5 us later, which must be the loaded code's level within 2 LSB. The glitch impulse is the larger lobe of VOUT minus a reference buffer's clean 1 LSB step, at each CLK edge where the reference steps.
