@@ -42,7 +42,7 @@ CLREF REFOUT 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(refout) v(clk) v(vrefin) v(xdut.xanalog.vrefb)
-tran 1n 21.5u uic
+tran 5n 21.5u uic
 
 * Show the converter alive at code 255 before the midscale step
 meas tran vrefb_255 avg v(xdut.xanalog.vrefb) from=14.8u to=14.9u

@@ -33,7 +33,7 @@ CL VOUT 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(clk) v(vrefin) v(xdut.xanalog.vrefb)
-tran 2n 18.5u uic
+tran 5n 18.5u uic
 
 * Show the converter alive at code 64 before the load
 meas tran vrefb_64 avg v(xdut.xanalog.vrefb) from=12.8u to=12.9u

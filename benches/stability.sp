@@ -3,8 +3,9 @@ Runlad buffer stability, loops broken in place by Tian's method
 .include benches/code_drive.spice
 
 * Supplies and reference
-VAVDD AVDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+* Supplies: DC values for the operating point, ramps for the power-up that seeds it
+VAVDD AVDD 0 DC {vdd} PWL(0 0 5u {vdd})
+VDVDD DVDD 0 DC {dvdd} PWL(0 0 5u {dvdd})
 VREF VREFSRC 0 {vrefin}
 RREF VREFSRC VREFIN 1k
 
@@ -27,18 +28,27 @@ VPOUT OUTDRIVE VOUT DC 0 AC 0
 IPOUT 0 OUTDRIVE DC 0 AC 0
 CL VOUT 0 10p
 
+.option method=gear
 .control
 set refbuf_worst = 1000
 set outbuf_worst = 1000
 set failures = 0
 foreach code 0 64 65 128 192 235 256 277 320 384 448 511
   let sequence = $code / 1000
-  alter vseq dc = $&sequence
+
+* Seed each code's operating point from a power-up transient at that code
+* Newton from zero cannot settle the level-shifter latches, so the last transient point is given as nodesets
+  shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp - plain.sp $&sequence
+  source plain.sp
+  tran 20n 12u uic
+  wrnodev powerup.ic
+  shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp powerup.ic seeded.sp $&sequence
+  source seeded.sp
   op
   let lsb = v(vrefin) / 512
   let ref_error = abs(v(vrefb) - v(vrefin)) / lsb
   let out_error = abs(v(vlad) - $code * lsb) / lsb
-  let dead = (ref_error > 1) + (out_error > 4)
+  let dead = (ref_error gt 1) + (out_error gt 4)
   if dead > 0
     echo "dead at code $code: VREFB off by $&ref_error LSB, VLAD off by $&out_error LSB"
     let count = $failures + 1
@@ -94,7 +104,7 @@ foreach code 0 64 65 128 192 235 256 277 320 384 448 511
     echo "$loop at code $code: loop gain $&gain_db dB, crossover $&crossover Hz, margin $&margin deg"
 
 * Reject a low loop gain, positive feedback or a wrapped phase
-    let bad = (gain_db < 60) + (abs(phase_dc) > 90) + (margin < 0) + (margin > 180)
+    let bad = (gain_db lt 60) + (abs(phase_dc) gt 90) + (margin lt 0) + (margin gt 180)
     if bad > 0
       echo "$loop at code $code: no valid margin"
       let count = $failures + 1

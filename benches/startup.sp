@@ -22,7 +22,7 @@ CL VOUT 0 10p
 .option method=gear reltol=1e-4
 .control
 save v(vout) v(vrefin) v(xdut.xanalog.vrefb) v(xdut.xanalog.xbias.vres)
-tran 5n 32u uic
+tran 10n 32u uic
 
 * Started: bias current within 10% of its value at 30 us and VREFB within 1 LSB of VREFIN
 meas tran vres_30 find v(xdut.xanalog.xbias.vres) at=30u

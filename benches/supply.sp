@@ -35,7 +35,7 @@ CL VOUT 0 10p
 .option method=gear reltol=1e-4
 .control
 save v(vout) v(vrefin) v(xdut.xanalog.vrefb) i(vavdd) i(vdvdd)
-tran 5n 66.6u uic
+tran 10n 66.6u uic
 
 * Show the converter alive at code 64 before the first load
 meas tran vrefb_64 avg v(xdut.xanalog.vrefb) from=11.8u to=11.9u
