@@ -1,6 +1,9 @@
-Runlad ladder linearity, DC sweep of codes 16 to 511
+Runlad ladder linearity, DC sweep of all 512 codes
+* The 13 switch lines come from the bench (code_sweep.spice), because a DC
+* sweep can't clock the decoder. Each step flips one leg; eight sweep points
+* per step, and the eighth, with the presets off, is the code's measurement.
 .include spice/runlad.spice
-.include benches/code_drive.spice
+.include benches/code_sweep.spice
 
 * Supplies and reference
 VAVDD AVDD 0 {vdd}
@@ -8,37 +11,70 @@ VDVDD DVDD 0 {dvdd}
 VREF VREFSRC 0 {vrefin}
 RREF VREFSRC VREFIN 1k
 
-* Switch lines from the bench, 1 mV per code
-VSEQ SEQ 0 0.256
-XLINES SEQ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5 line_drive
+* Sweep node, 1 mV per step; the first point holds code 0 with its presets on
+VSEQ SEQ 0 -0.000125
 
 * Converter without its decoder, the output buffer loading the ladder
 XDUT THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
 + VREFIN VOUT AVDD DVDD 0 runlad_analog
 CL VOUT 0 10p
 
+.options method=gear
 .control
-set wr_singlescale
-set wr_vecnames
+save v(seq) v(code) v(preset_on) v(vrefin) v(vout) v(xdut.vlad) v(xdut.vrefb)
+dc VSEQ -0.000125 0.511 0.000125
 
-* Show the converter alive at code 256
-op
-let lsb = v(vrefin) / 512
-let ref_error = abs(v(xdut.vrefb) - v(vrefin))
-let out_error = abs(v(xdut.vlad) - 256 * lsb)
-if ref_error < lsb
-  if out_error < 4 * lsb
-    echo "alive: VREFB and VLAD at code 256"
-    dc VSEQ 0.016 0.511 0.001
-    let code = 1000 * v(seq)
-    setscale code
-    wrdata linearity.dat v(xdut.vlad)
-    echo "wrote linearity.dat"
-  else
-    echo "dead: VLAD is not at code 256"
+* The measured points, one per step
+let points = length(v(seq))
+let steps = 512
+let code_at = vector(steps)
+let vlad_at = vector(steps)
+let vout_at = vector(steps)
+let vrefb_at = vector(steps)
+let lsb = v(vrefin)[0] / 512
+let preset_left = 0
+let out_error = 0
+let s = 0
+while s lt steps
+  let p = 8 * s + 1
+  let code_at[s] = v(code)[p]
+  let vlad_at[s] = v(xdut.vlad)[p]
+  let vout_at[s] = v(vout)[p]
+  if v(code)[p] ge 16
+    let out_error = max(out_error, abs(v(vout)[p] - v(code)[p] * lsb))
   end
+  let vrefb_at[s] = v(xdut.vrefb)[p]
+  let preset_left = preset_left + abs(v(preset_on)[p])
+  let s = s + 1
+end
+
+* Alive: VREFB within 1 LSB of VREFIN at every code, VOUT within 8 LSB of
+* each code's level from code 16 up
+let ref_error = vecmax(abs(vrefb_at - v(vrefin)[0]))
+if points ne 8 * (steps - 1) + 2
+  echo "dead: the sweep stopped early"
 else
-  echo "dead: VREFB is not at VREFIN"
+  if preset_left gt 0
+    echo "dead: a preset was still on at a measured point"
+  else
+    if ref_error gt lsb
+      echo "dead: VREFB is not within 1 LSB of VREFIN"
+    else
+      if out_error gt 8 * lsb
+        echo "dead: VOUT is not at its code's level"
+      else
+        echo "alive: VREFB and VOUT at every code"
+        setplot new
+        let code = dc1.code_at
+        let vlad = dc1.vlad_at
+        setscale code
+        set wr_singlescale
+        set wr_vecnames
+        wrdata linearity.dat vlad
+        echo "wrote linearity.dat"
+      end
+    end
+  end
 end
 .endc
 .end

@@ -1,16 +1,16 @@
 Runlad output buffer offset at code 256
 .include spice/runlad.spice
-.include benches/code_drive.spice
+.include benches/code_sweep.spice
 
-* Supplies: DC values for the operating point, ramps for the power-up that seeds it
-VAVDD AVDD 0 DC {vdd} PWL(0 0 5u {vdd})
-VDVDD DVDD 0 DC {dvdd} PWL(0 0 5u {dvdd})
+* Supplies and reference
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
 VREF VREFSRC 0 {vrefin}
 RREF VREFSRC VREFIN 1k
 
-* Code 256 on the switch lines
-VSEQ SEQ 0 0.256
-XLINES SEQ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5 line_drive
+* Code 256 on the switch lines (code_sweep.spice), step 256 of the sweep,
+* first with the latch presets on
+VSEQ SEQ 0 0.255875
 
 * Converter without its decoder
 XDUT THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
@@ -19,16 +19,22 @@ CL VOUT 0 10p
 
 .option method=gear
 .control
-* Seed the operating point from a power-up transient
-* Newton from zero cannot settle the level-shifter latches, so the last transient point is given as nodesets
-tran 20n 12u uic
-wrnodev powerup.ic
-shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp powerup.ic seeded.sp
+* The operating point, first with the latches held by the presets, then,
+* from those node voltages as nodesets, with the presets off
+* Newton from zero cannot set the level-shifter latches on its own
+op
+wrnodev held.ic
+shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp held.ic seeded.sp 0.256
 source seeded.sp
 op
 
 * Show the converter alive, then print the offset
 let lsb = v(vrefin) / 512
+let held = v(preset_on)
+if held ne 0
+  echo "dead: a preset is still on"
+  let lsb = 0
+end
 if abs(v(xdut.vrefb) - v(vrefin)) < lsb
   if abs(v(xdut.vlad) - 256 * lsb) < 4 * lsb
     echo "alive: VREFB and VLAD at code 256"

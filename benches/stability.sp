@@ -1,17 +1,15 @@
 Runlad buffer stability, loops broken in place by Tian's method
 .include spice/switch_array.spice
-.include benches/code_drive.spice
+.include benches/code_sweep_loops.spice
 
 * Supplies and reference
-* Supplies: DC values for the operating point, ramps for the power-up that seeds it
-VAVDD AVDD 0 DC {vdd} PWL(0 0 5u {vdd})
-VDVDD DVDD 0 DC {dvdd} PWL(0 0 5u {dvdd})
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
 VREF VREFSRC 0 {vrefin}
 RREF VREFSRC VREFIN 1k
 
-* Switch lines from the bench, 1 mV per code
-VSEQ SEQ 0 0.256
-XLINES SEQ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5 line_drive
+* Switch lines from the bench (code_sweep_loops.spice), 1 mV per sweep step
+VSEQ SEQ 0 0
 
 * Converter wired as in runlad_analog, with a probe in each loop
 XBIAS IB_REF IB_OUT AVDD 0 bias
@@ -33,22 +31,27 @@ CL VOUT 0 10p
 set refbuf_worst = 1000
 set outbuf_worst = 1000
 set failures = 0
-foreach code 0 64 65 128 192 235 256 277 320 384 448 511
-  let sequence = $code / 1000
+* Sweep steps of codes 0, 64, 65, 128, 192, 235, 256, 277, 320, 384, 448 and 511
+foreach step 0 127 126 128 255 205 256 281 383 384 511 469
 
-* Seed each code's operating point from a power-up transient at that code
-* Newton from zero cannot settle the level-shifter latches, so the last transient point is given as nodesets
-  shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp - plain.sp $&sequence
+* Each code's operating point: first with its latches held by the presets,
+* then, from those node voltages as nodesets, with the presets off
+* Newton from zero cannot set the level-shifter latches on its own
+  let held = ($step - 0.125) / 1000
+  let free = $step / 1000
+  shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp - plain.sp $&held
   source plain.sp
-  tran 20n 12u uic
-  wrnodev powerup.ic
-  shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp powerup.ic seeded.sp $&sequence
+  op
+  wrnodev held.ic
+  shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp held.ic seeded.sp $&free
   source seeded.sp
   op
+  let code_now = v(code)
+  set code = "$&code_now"
   let lsb = v(vrefin) / 512
   let ref_error = abs(v(vrefb) - v(vrefin)) / lsb
   let out_error = abs(v(vlad) - $code * lsb) / lsb
-  let dead = (ref_error gt 1) + (out_error gt 4)
+  let dead = (ref_error gt 1) + (out_error gt 4) + (v(preset_on) ne 0)
   if dead > 0
     echo "dead at code $code: VREFB off by $&ref_error LSB, VLAD off by $&out_error LSB"
     let count = $failures + 1
@@ -56,25 +59,28 @@ foreach code 0 64 65 128 192 235 256 277 320 384 448 511
   end
 
 * Reference buffer over 0, 64 ... 448, 511, 235 and 277, output buffer over 64, 65, 128 ... 448 and 511
-  set loops = ( refbuf outbuf )
+* Loop 1 is the reference buffer, loop 2 the output buffer
+  set loops = ( 1 2 )
   if $code eq 0
-    set loops = ( refbuf )
+    set loops = ( 1 )
   end
   if $code eq 65
-    set loops = ( outbuf )
+    set loops = ( 2 )
   end
   if $code eq 235
-    set loops = ( refbuf )
+    set loops = ( 1 )
   end
   if $code eq 277
-    set loops = ( refbuf )
+    set loops = ( 1 )
   end
   foreach loop $loops
-    if $loop eq refbuf
+    if $loop eq 1
+      set name = refbuf
       set probe_v = vpref
       set probe_i = ipref
       set node = refdrive
     else
+      set name = outbuf
       set probe_v = vpout
       set probe_i = ipout
       set node = outdrive
@@ -101,16 +107,16 @@ foreach code 0 64 65 128 192 235 256 277 320 384 448 511
     meas ac crossover when gain=1 fall=1
     meas ac phase_cross find phase at=crossover
     let margin = 180 + phase_cross
-    echo "$loop at code $code: loop gain $&gain_db dB, crossover $&crossover Hz, margin $&margin deg"
+    echo "$name at code $code: loop gain $&gain_db dB, crossover $&crossover Hz, margin $&margin deg"
 
 * Reject a low loop gain, positive feedback or a wrapped phase
     let bad = (gain_db lt 60) + (abs(phase_dc) gt 90) + (margin lt 0) + (margin gt 180)
     if bad > 0
-      echo "$loop at code $code: no valid margin"
+      echo "$name at code $code: no valid margin"
       let count = $failures + 1
       set failures = "$&count"
     end
-    if $loop eq refbuf
+    if $loop eq 1
       if margin < $refbuf_worst
         set refbuf_worst = "$&margin"
       end
