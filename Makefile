@@ -39,7 +39,12 @@ generated-test:
 	@for file in ladder.sch refbuf.sch refbuf.sym outbuf.sch outbuf.sym sw_leg.sch sw_leg.sym; do \
 		cmp -s $(BUILD)/generated/$$file xschem/$$file || { echo "xschem/$$file differs from its writer's output"; exit 1; }; \
 	done
-	@echo "generated schematics: 7 passed, 0 failed"
+	tclsh benches/code_sweep_gen.tcl > $(BUILD)/generated/code_sweep.spice
+	tclsh benches/code_sweep_gen.tcl 0.1 xswitch > $(BUILD)/generated/code_sweep_loops.spice
+	@for file in code_sweep.spice code_sweep_loops.spice; do \
+		cmp -s $(BUILD)/generated/$$file benches/$$file || { echo "benches/$$file differs from its writer's output"; exit 1; }; \
+	done
+	@echo "generated files: 9 passed, 0 failed"
 
 signoff: netlists
 	@for config in $(CONFIGS); do \

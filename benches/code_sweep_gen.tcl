@@ -60,7 +60,7 @@ for {set k 0} {$k < 6} {incr k} {
 }
 puts "bcode code 0 V = 64 * floor(step_at(1000 * v(seq)) / 64) + [join $terms { + }]"
 
-# Switch lines, through 1 kohm and 50 fF of wire as in line_drive
+# Switch lines, through 1 kohm and 50 fF of wire
 puts ""
 puts "* Switch lines"
 foreach {instance line state} $legs {

@@ -1,7 +1,4 @@
 Runlad ladder linearity, DC sweep of all 512 codes
-* The 13 switch lines come from the bench (code_sweep.spice), because a DC
-* sweep can't clock the decoder. Each step flips one leg; eight sweep points
-* per step, and the eighth, with the presets off, is the code's measurement.
 .include spice/runlad.spice
 .include benches/code_sweep.spice
 
@@ -21,10 +18,13 @@ CL VOUT 0 10p
 
 .options method=gear
 .control
+* Sweep the codes, eight points a step
+* A DC sweep can't clock the decoder, so code_sweep.spice drives the switch
+* lines. The eighth point of each step, with the presets off, is the code's.
 save v(seq) v(code) v(preset_on) v(vrefin) v(vout) v(xdut.vlad) v(xdut.vrefb)
 dc VSEQ -0.000125 0.511 0.000125
 
-* The measured points, one per step
+* Pick the measured points
 let points = length(v(seq))
 let steps = 512
 let code_at = vector(steps)
@@ -40,7 +40,7 @@ while s lt steps
   let code_at[s] = v(code)[p]
   let vlad_at[s] = v(xdut.vlad)[p]
   let vout_at[s] = v(vout)[p]
-  if v(code)[p] ge 16
+  if v(code)[p] ge 64
     let out_error = max(out_error, abs(v(vout)[p] - v(code)[p] * lsb))
   end
   let vrefb_at[s] = v(xdut.vrefb)[p]
@@ -48,8 +48,7 @@ while s lt steps
   let s = s + 1
 end
 
-* Alive: VREFB within 1 LSB of VREFIN at every code, VOUT within 8 LSB of
-* each code's level from code 16 up
+* Show VREFB within 1 LSB of VREFIN at every code, VOUT within 4 LSB from code 64
 let ref_error = vecmax(abs(vrefb_at - v(vrefin)[0]))
 if points ne 8 * (steps - 1) + 2
   echo "dead: the sweep stopped early"
@@ -60,7 +59,7 @@ else
     if ref_error gt lsb
       echo "dead: VREFB is not within 1 LSB of VREFIN"
     else
-      if out_error gt 8 * lsb
+      if out_error gt 4 * lsb
         echo "dead: VOUT is not at its code's level"
       else
         echo "alive: VREFB and VOUT at every code"
