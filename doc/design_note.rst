@@ -67,7 +67,7 @@ By superposition, VLAD = VREFB (64 J + B) / 512, where J is the number of thermo
 Legs shortened by the switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The weights hold only if every leg, switch included, is exactly 2R, while the bridges, which have no switch, are exactly R. Each leg's lower unit is therefore shortened by its switch's on-resistance, taken as the mean of the pull-up and the pull-down at typical. The switch-leg bench gives that mean, and ``xschem/ladder_gen.tcl`` turns it into a length with the unit's body slope of 103.8 ohm per um at typical. Every leg uses the same ``sw_leg``, so every leg, the termination included, is shortened by the same length.
+The weights hold only if every leg, switch included, is exactly 2R, while the bridges, which have no switch, are exactly R. Each leg's lower unit is therefore shortened by its switch's on-resistance, taken as the mean of the pull-up and the pull-down at typical. The switch-leg bench gives that mean, and ``xschem/ladder_gen.tcl`` turns it into a length with the unit's body slope of 103.8 ohm per um at typical. Every leg uses the same ``sw_leg``, so every leg, the termination included, is shortened by the same length. At typical the switch-leg bench gives 36.6 ohm up and 39.1 ohm down (``signoff sim signoff/runlad.toml switch_leg --corner tt``, schematic), a mean of 37.9 ohm, so each lower unit is 0.365 um shorter than the upper one. The termination sees only its pull-down, 1.2 ohm above the mean, which is 0.006% of a leg.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +80,17 @@ The weights hold only if every leg, switch included, is exactly 2R, while the br
    * - thermometer leg T0 to T6
      - 7
      - 96.000 um
-     - 96 um less the switch
+     - 95.635 um
      - 64/512 each
    * - bit leg B5 to B0
      - 6
      - 96.000 um
-     - 96 um less the switch
+     - 95.635 um
      - 32/512 down to 1/512
    * - termination leg
      - 1
      - 96.000 um
-     - 96 um less the pull-down
+     - 95.635 um
      - none (completes 2R)
    * - bridge, N0 to N5 and N5 to VLAD
      - 6

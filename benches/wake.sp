@@ -1,0 +1,73 @@
+Runlad switch array waking with DVDD absent
+.include spice/switch_array.spice
+
+* AVDD up from the start, DVDD absent for 10 us, then a 1 ms ramp
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 PWL(0 0 10u 0 1.01m {dvdd} 1.1m {dvdd})
+VREF VREFSRC 0 {vrefin}
+RREF VREFSRC VREFB 1
+
+* Code 64 from the decoder in reset, its outputs on DVDD
+RT0 DVDD THERM0 1k
+RT1 0 THERM1 1k
+RT2 0 THERM2 1k
+RT3 0 THERM3 1k
+RT4 0 THERM4 1k
+RT5 0 THERM5 1k
+RT6 0 THERM6 1k
+RB0 0 BIN0 1k
+RB1 0 BIN1 1k
+RB2 0 BIN2 1k
+RB3 0 BIN3 1k
+RB4 0 BIN4 1k
+RB5 0 BIN5 1k
+
+* Switch array and ladder
+XSW THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
++ LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
++ VREFB AVDD DVDD 0 switch_array
+XLADDER VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
++ 0 ladder
+
+* Every level-shifter latch wakes in the pull-up state, held so through the operating point
+.ic v(xsw.xt0.shift)={vdd} v(xsw.xt0.shift_b)=0
+.ic v(xsw.xt1.shift)={vdd} v(xsw.xt1.shift_b)=0
+.ic v(xsw.xt2.shift)={vdd} v(xsw.xt2.shift_b)=0
+.ic v(xsw.xt3.shift)={vdd} v(xsw.xt3.shift_b)=0
+.ic v(xsw.xt4.shift)={vdd} v(xsw.xt4.shift_b)=0
+.ic v(xsw.xt5.shift)={vdd} v(xsw.xt5.shift_b)=0
+.ic v(xsw.xt6.shift)={vdd} v(xsw.xt6.shift_b)=0
+.ic v(xsw.xb0.shift)={vdd} v(xsw.xb0.shift_b)=0
+.ic v(xsw.xb1.shift)={vdd} v(xsw.xb1.shift_b)=0
+.ic v(xsw.xb2.shift)={vdd} v(xsw.xb2.shift_b)=0
+.ic v(xsw.xb3.shift)={vdd} v(xsw.xb3.shift_b)=0
+.ic v(xsw.xb4.shift)={vdd} v(xsw.xb4.shift_b)=0
+.ic v(xsw.xb5.shift)={vdd} v(xsw.xb5.shift_b)=0
+.ic v(xsw.xterm.shift)={vdd} v(xsw.xterm.shift_b)=0
+
+.option method=gear reltol=1e-4
+.control
+save v(vlad) v(vrefb) v(vrefsrc) v(dvdd) v(xsw.dvok)
+tran 100n 1.1m
+
+* Show the array alive: VREFB at VREFIN and VLAD at code 64 at the end
+meas tran vrefb_end avg v(vrefb) from=1.08m to=1.1m
+meas tran vlad_end avg v(vlad) from=1.08m to=1.1m
+meas tran vrefin_end avg v(vrefsrc) from=1.08m to=1.1m
+let lsb = vrefb_end / 512
+if abs(vrefb_end - vrefin_end) < lsb
+  if abs(vlad_end - 64 * lsb) < 4 * lsb
+    echo "alive: VLAD at code 64 after the ramp"
+
+* Report the highest VLAD from 1 us on, in LSB
+    meas tran vlad_peak max v(vlad) from=1u to=1.1m
+    let vlad_peak_lsb = vlad_peak / lsb
+    print vlad_peak_lsb
+  else
+    echo "dead: VLAD is not at code 64 after the ramp"
+  end
+else
+  echo "dead: VREFB is not at VREFIN"
+end
+.endc
+.end
