@@ -29,30 +29,31 @@ puts "* and its HV devices converge slowly (design note dc_convergence)."
 puts ".func step_at(m) {ceil(m - 0.01)}"
 puts ".func step_t(m) {m - step_at(m) + 1}"
 puts ".func preset_on(m) {u(0.95 - step_t(m))}"
-puts ".func blend(m) {min(1, step_t(m) / 0.875)}"
+puts ".func blend(m, e) {min(1, step_t(m) / e)}"
 puts ".func bit_of(x, i) {floor(x / pow(2, i)) - 2 * floor(x / pow(2, i + 1))}"
 puts ".func odd_row(s) {floor(s / 64) - 2 * floor(s / 128)}"
 puts ".func gray_in(s) {(1 - odd_row(s)) * (s - 64 * floor(s / 64)) + odd_row(s) * (63 - s + 64 * floor(s / 64))}"
 puts ".func therm_of(s, j) {u(floor(s / 64) - j - 0.5)}"
 puts ".func gray_of(s, k) {abs(bit_of(gray_in(s), k) - bit_of(gray_in(s), k + 1))}"
-puts ".func therm_on(m, j) {therm_of(step_at(m) - 1, j) + (therm_of(step_at(m), j) - therm_of(step_at(m) - 1, j)) * blend(m)}"
-puts ".func bit_on(m, k) {gray_of(step_at(m) - 1, k) + (gray_of(step_at(m), k) - gray_of(step_at(m) - 1, k)) * blend(m)}"
+puts ".func therm_on(m, j, b) {therm_of(step_at(m) - 1, j) + (therm_of(step_at(m), j) - therm_of(step_at(m) - 1, j)) * b}"
+puts ".func bit_on(m, k, b) {gray_of(step_at(m) - 1, k) + (gray_of(step_at(m), k) - gray_of(step_at(m) - 1, k)) * b}"
 
 # Legs and the state function of each
 set legs {}
 for {set j 0} {$j < 7} {incr j} {
-    lappend legs xt$j THERM$j "therm_on(1000 * v(seq), $j)"
+    lappend legs xt$j THERM$j "therm_on(1000 * v(seq), $j, BLEND)"
 }
 for {set k 0} {$k < 6} {incr k} {
-    lappend legs xb$k BIN$k "bit_on(1000 * v(seq), $k)"
+    lappend legs xb$k BIN$k "bit_on(1000 * v(seq), $k, BLEND)"
 }
 
 # The sweep's state: whether presets act, each leg's blended state, the code
 puts ""
 puts "* Sweep state, one node each, so that each expression is evaluated once"
 puts "bpreset_on preset_on 0 V = preset_on(1000 * v(seq))"
+puts "vramp_end ramp_end 0 0.875"
 foreach {instance line state} $legs {
-    puts "bstate_$instance state_$instance 0 V = $state"
+    puts "bstate_$instance state_$instance 0 V = [string map {BLEND {blend(1000 * v(seq), v(ramp_end))}} $state]"
 }
 set terms {}
 for {set k 0} {$k < 6} {incr k} {

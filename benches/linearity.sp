@@ -9,7 +9,7 @@ VREF VREFSRC 0 {vrefin}
 RREF VREFSRC VREFIN 1k
 
 * Sweep node, 1 mV per step; the first point holds code 0 with its presets on
-VSEQ SEQ 0 -0.000125
+VSEQ SEQ 0 0
 
 * Converter without its decoder, the output buffer loading the ladder
 XDUT THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
@@ -18,11 +18,21 @@ CL VOUT 0 10p
 
 .options method=gear
 .control
-* Sweep the codes, eight points a step
+* Sweep the codes, eight points a step, twelve below 0 C
 * A DC sweep can't clock the decoder, so code_sweep.spice drives the switch
-* lines. The eighth point of each step, with the presets off, is the code's.
+* lines. The last point of each step, with the presets off, is the code's.
+* At -40 C eight points let Newton fall back to gmin stepping at half the steps.
 save v(seq) v(code) v(preset_on) v(vrefin) v(vout) v(xdut.vlad) v(xdut.vrefb)
-dc VSEQ -0.000125 0.511 0.000125
+let temp_c = @rref[temp]
+let per_step = 8
+if temp_c lt 0
+  let per_step = 12
+end
+let ramp = (per_step - 1) / per_step
+alter vramp_end dc = $&ramp
+let first = -0.001 / per_step
+let increment = 0.001 / per_step
+dc VSEQ $&first 0.511 $&increment
 
 * Pick the measured points
 let points = length(v(seq))
@@ -36,7 +46,7 @@ let preset_left = 0
 let out_error = 0
 let s = 0
 while s lt steps
-  let p = 8 * s + 1
+  let p = per_step * s + 1
   let code_at[s] = v(code)[p]
   let vlad_at[s] = v(xdut.vlad)[p]
   let vout_at[s] = v(vout)[p]
@@ -50,7 +60,7 @@ end
 
 * Show VREFB within 1 LSB of VREFIN at every code, VOUT within 4 LSB from code 64
 let ref_error = vecmax(abs(vrefb_at - v(vrefin)[0]))
-if points ne 8 * (steps - 1) + 2
+if points ne per_step * (steps - 1) + 2
   echo "dead: the sweep stopped early"
 else
   if preset_left gt 0

@@ -48,7 +48,7 @@ XLADDER VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_
 .option method=gear reltol=1e-4
 .control
 save v(vlad) v(vrefb) v(vrefsrc) v(dvdd) v(xsw.dvok)
-tran 100n 1.1m
+tran 1u 1.1m
 
 * Show the array alive: VREFB at VREFIN and VLAD at code 64 at the end
 meas tran vrefb_end avg v(vrefb) from=1.08m to=1.1m

@@ -107,7 +107,7 @@ Second review
      - At slow and -40 C the detector releases the legs at 0.8 V of DVDD, before any level shifter can overturn a latch that woke in the wrong state, so VOUT can sit at any code for some 140 us.
      - serious
      - The detector presets each shifter's latch to the pull-down state, not only its driver, so a released leg stays down until its shifter flips it.
-     - Preset in ``xschem/sw_leg.sch``. The supply-sequence runs at -40 C with latches started high, held to code 64's level, are not built yet (``supply_sequences``).
+     - Preset in ``xschem/sw_leg.sch``. The ``leg_wake`` row (``benches/wake.sp``) ramps DVDD in 1 ms with every latch woken in the pull-up state and holds VLAD to code 64's level at every corner, and the planted fault ``sw_leg_no_preset`` must fail it. The whole-converter supply-sequence runs are not built yet (``supply_sequences``).
    * - 2
      - Wire resistance in the ladder's N5-to-VLAD bridge is in no rule or estimate, and 90 ohm of it gives 0.29 LSB of DNL.
      - serious
