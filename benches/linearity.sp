@@ -44,6 +44,7 @@ let vrefb_at = vector(steps)
 let lsb = v(vrefin)[0] / 512
 let preset_left = 0
 let out_error = 0
+let level_error = 0
 let s = 0
 while s lt steps
   let p = per_step * s + 1
@@ -51,14 +52,21 @@ while s lt steps
   let vlad_at[s] = v(xdut.vlad)[p]
   let vout_at[s] = v(vout)[p]
   if v(code)[p] ge 64
-    let out_error = max(out_error, abs(v(vout)[p] - v(code)[p] * lsb))
+    let out_error = max(out_error, abs(v(vout)[p] - v(xdut.vlad)[p]))
+  end
+  if v(code)[p] eq 16
+    let level_error = max(level_error, abs(v(xdut.vlad)[p] - 16 * lsb))
+  end
+  if v(code)[p] eq 511
+    let level_error = max(level_error, abs(v(xdut.vlad)[p] - 511 * lsb))
   end
   let vrefb_at[s] = v(xdut.vrefb)[p]
   let preset_left = preset_left + abs(v(preset_on)[p])
   let s = s + 1
 end
 
-* Show VREFB within 1 LSB of VREFIN at every code, VOUT within 4 LSB from code 64
+* Show VREFB within 1 LSB of VREFIN at every code, VLAD within 4 LSB of codes
+* 16 and 511, and VOUT within 4 LSB of VLAD from code 64
 let ref_error = vecmax(abs(vrefb_at - v(vrefin)[0]))
 if points ne per_step * (steps - 1) + 2
   echo "dead: the sweep stopped early"
@@ -69,8 +77,8 @@ else
     if ref_error gt lsb
       echo "dead: VREFB is not within 1 LSB of VREFIN"
     else
-      if out_error gt 4 * lsb
-        echo "dead: VOUT is not at its code's level"
+      if (out_error gt 4 * lsb) + (level_error gt 4 * lsb)
+        echo "dead: VLAD is off its end points or VOUT does not follow it"
       else
         echo "alive: VREFB and VOUT at every code"
         setplot new

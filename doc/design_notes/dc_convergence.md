@@ -13,8 +13,24 @@ Two effects add up. Newton cannot carry a level-shifter latch from one state to 
 The DC benches take their switch lines from `benches/code_sweep.spice`, written by `benches/code_sweep_gen.tcl`:
 
 - The sweep visits the 512 codes in an order in which every step flips one leg. The thermometer count rises every 64 steps, and the 6 binary bits run through a Gray sequence in between.
-- Each step is eight sweep points. Over the first seven, the switch lines and a 0.1 S preset on each of the leg's seven latch and driver nodes move from the old state to the new one. At the eighth point the presets are off, so the measured point is an operating point of the unaltered circuit. The bench refuses the run if a preset is on at a measured point.
+- Each step is eight sweep points, twelve below 0 C. Over all but the last, the switch lines and a 0.1 S preset on each of the leg's seven latch and driver nodes move from the old state to the new one. At the last point the presets are off, so the measured point is an operating point of the unaltered circuit. The bench refuses the run if a preset is on at a measured point.
 - The first point holds code 0 with its presets on, which gets the first operating point in every sample.
 - Single operating points (offset, stability) are solved first with the presets on, then again from those node voltages as nodesets with the presets off.
 
-Six and seven points per step were tried. With six, the sweep fell back to gmin stepping at most steps. Seven worked over 41 steps at typical, and eight is used for margin at the corners. A sweep of 4090 points takes about 2.5 minutes per run at typical on one core. Over codes 16 to 40 the measured voltages agreed to 1e-11 V with a sweep in numeric order with the presets held on.
+The number of points per step was found by 41-step sweeps (`signoff sim`, schematic):
+
+| Corner | Points per step | Steps that fell back to gmin stepping |
+|---|---|---|
+| tt | 5 | 40 of 41 |
+| tt | 6 | 3 of 41 |
+| tt | 7, 8, 10 | none |
+| fast | 8 | none |
+| slow (-40 C) | 8 | 18 of 41 |
+| slow (-40 C) | 10 | 18 of 41 |
+| slow (-40 C) | 12 | none |
+
+A looser reltol (1e-3), a larger gmin, KLU, pinning the inverter output IN_B, switching the lines at the start of the step, and ramping the switch gates break-before-make did not remove the fallbacks at -40 C with eight points, and the last two made tt and fast worse. Each fallback costs several hundred iterations, so the finer ramp is the cheaper choice. A 512-step sweep takes about 2.5 minutes at typical on one otherwise idle core. Over codes 16 to 40 the measured voltages agreed to 1e-11 V with a sweep in numeric order with the presets held on, and at -40 C reltol 1e-3 and 1e-4 gave the same voltages to 1e-18 V.
+
+## Still open
+
+At -40 C the fallbacks come only on steps where a leg goes down (steps 3 and 6 of the first six, with eight points). In a leg that is down, the node NOR_MID between the two off PMOS of the pull-up NOR is held by leakage alone, which at -40 C is some 1000 times smaller than at 27 C. Pinning NOR_MID to AVDD during the ramp made every step fall back, which points at that node. A preset that moves NOR_MID to its own leaked level, read from a leg that is down, would let the cold sweep use eight points too. It is not finished, and until then the linearity runs at the slow corner take about twice as long as the others.
