@@ -39,7 +39,30 @@ The converter is a segmented R-2R ladder: the three MSBs drive seven equal therm
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/runlad.toml` (run on 25 December 2026, 2867 s; its table is build/signoff/runlad/spec/table.md, which is not committed) on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout: the core is not drawn yet. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C).
+
+| Row | Limit | Typical | Worst | Where |
+|---|---|---|---|---|
+| Whole converter, written codes (function_typ) | at most 1.5 LSB | 0.025 LSB | 0.073 LSB | fast |
+| DNL, codes 16 to 511 | at most 0.5 LSB | 0.0037 LSB | 0.020 LSB | fast |
+| DNL, 20 mismatch samples at each corner | at most 0.5 LSB | | 0.131 LSB | slow, sample 3 |
+| INL, endpoint fit | at most 1 LSB | 0.0096 LSB | 0.046 LSB | slow |
+| INL, 20 mismatch samples at each corner | at most 1 LSB | | 0.233 LSB | slow, sample 8 |
+| Output buffer offset, 30 samples | within 5 mV | -0.055 mV | -2.85 mV | tt, sample 25 |
+| Settling, 64 to 511 into 10 pF | at most 2 us | 0.46 us | 0.57 us | slow |
+| Reference buffer phase margin | at least 55 deg | 76.8 deg | 73.1 deg | fast |
+| Output buffer phase margin | at least 55 deg | 72.3 deg | 70.1 deg | fast |
+| Start-up after a 10 us ramp | at most 5 us | 0.098 us | 0.128 us | slow |
+| Supply current, worst code | at most 0.8 mA | 0.449 mA | | tt only |
+| Midscale glitch impulse (stretch) | at most 5 pV s | 720.8 pV s | 735.2 pV s | fast, missed |
+| Switch on-resistance, pull-up and pull-down | at most 100 ohm | 36.6 and 39.1 ohm | | tt only |
+| Pull-up against pull-down | at most 10 ohm | 2.5 ohm | 7.9 ohm | fast |
+| Dead time | 0 to 1 ns | 0.32 to 0.40 ns | 0.45 ns | slow |
+| Leg-to-leg skew | at most 0.2 ns | 0.010 ns | 0.012 ns | fast |
+| Device voltage above AVDD | at most 50 mV | 36 mV | 41 mV | fast |
+| VLAD while DVDD ramps, latches woken high | at most 64.5 LSB | 64.07 LSB | 64.10 LSB | slow |
+
+The glitch row is a stretch row and is not met. The model, the logic bench and the decoder's flow are not built yet, so their rows are not measured. Both stand in `signoff/pending` with every other open item.
 
 ## Building and checking
 
@@ -50,7 +73,7 @@ You need the machine's EDA tools (ngspice, xschem, Yosys, the IHP SG13G2 PDK und
 | `make` | netlists the schematics, maps the decoder and runs the whole converter at typical (`signoff sim signoff/runlad.toml function --corner tt`) |
 | `make check` | runs the measurement's own tests (`tests/meas.test`, tcltest) and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending`. CI_TIME_LINE
+`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. The sign-off run alone took 48 minutes on 8 cores, which is over the 30 minutes that CI is allowed; the cause and what would fix it are in `signoff/pending` (`ci_time`).
 
 To work on one bench at one corner, run for example `signoff sim signoff/runlad.toml settling --corner tt`.
 
@@ -63,7 +86,7 @@ To work on one bench at one corner, run for example `signoff sim signoff/runlad.
 | `rtl/` | the decoder in SystemVerilog |
 | `flow/` | the decoder's mapping onto the sg13g2 standard cells (`make decoder-netlist`) |
 | `meas/` | the Tcl measurement of DNL, INL, settling time and glitch impulse |
-| `benches/` | ngspice decks, one for each bench that the limits name, and the switch-leg bench |
+| `benches/` | ngspice decks, one for each bench that the limits name, the switch-leg and wake benches, and the DC code sweep (`code_sweep.spice`, written by `code_sweep_gen.tcl`) |
 | `signoff/` | the configuration, the copy of the locked limits and `pending` |
 | `tests/` | the measurement's tests, their generated cases in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | design note, design review and the notes on design failures |
