@@ -73,7 +73,7 @@ You need the machine's EDA tools (ngspice, xschem, Yosys, the IHP SG13G2 PDK und
 | `make` | netlists the schematics, maps the decoder and runs the whole converter at typical (`signoff sim signoff/runlad.toml function --corner tt`) |
 | `make check` | runs the measurement's own tests (`tests/meas.test`, tcltest) and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. The sign-off run alone took 48 minutes on 8 cores, which is over the 30 minutes that CI is allowed; the cause and what would fix it are in `signoff/pending` (`ci_time`).
+`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. On a clean clone the whole run took 3014 s (50 minutes) on 8 cores, which is over the 30 minutes that CI is allowed; the cause and what would fix it are in `signoff/pending` (`ci_time`).
 
 To work on one bench at one corner, run for example `signoff sim signoff/runlad.toml settling --corner tt`.
 
