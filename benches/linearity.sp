@@ -39,7 +39,6 @@ let points = length(v(seq))
 let steps = 512
 let code_at = vector(steps)
 let vlad_at = vector(steps)
-let vout_at = vector(steps)
 let vrefb_at = vector(steps)
 let lsb = v(vrefin)[0] / 512
 let preset_left = 0
@@ -50,7 +49,6 @@ while s lt steps
   let p = per_step * s + 1
   let code_at[s] = v(code)[p]
   let vlad_at[s] = v(xdut.vlad)[p]
-  let vout_at[s] = v(vout)[p]
   if v(code)[p] ge 64
     let out_error = max(out_error, abs(v(vout)[p] - v(xdut.vlad)[p]))
   end

@@ -33,18 +33,18 @@ let lsb = v(vrefin) / 512
 let held = v(preset_on)
 if held ne 0
   echo "dead: a preset is still on"
-  let lsb = 0
-end
-if abs(v(xdut.vrefb) - v(vrefin)) < lsb
-  if abs(v(xdut.vlad) - 256 * lsb) < 4 * lsb
-    echo "alive: VREFB and VLAD at code 256"
-    let offset_mv = 1000 * (v(vout) - v(xdut.vlad))
-    print offset_mv
-  else
-    echo "dead: VLAD is not at code 256"
-  end
 else
-  echo "dead: VREFB is not at VREFIN"
+  if abs(v(xdut.vrefb) - v(vrefin)) < lsb
+    if abs(v(xdut.vlad) - 256 * lsb) < 4 * lsb
+      echo "alive: VREFB and VLAD at code 256"
+      let offset_mv = 1000 * (v(vout) - v(xdut.vlad))
+      print offset_mv
+    else
+      echo "dead: VLAD is not at code 256"
+    end
+  else
+    echo "dead: VREFB is not at VREFIN"
+  end
 end
 .endc
 .end

@@ -61,8 +61,8 @@ VLB4 LEG_B4 LAD_B4 0
 VLB5 LEG_B5 LAD_B5 0
 VLTERM LEG_TERM LAD_TERM 0
 .subckt unit2 A B VSS
-XR1 A MID VSS rppd w=2.5e-6 l=96e-6 b=0 m=1
-XR2 MID B VSS rppd w=2.5e-6 l=96e-6 b=0 m=1
+XR1 A MID VSS rppd w=2.5e-6 l=96e-6 b=0
+XR2 MID B VSS rppd w=2.5e-6 l=96e-6 b=0
 .ends unit2
 XLT0 LAD_T0 VLAD 0 unit2
 XLT1 LAD_T1 VLAD 0 unit2
@@ -78,12 +78,12 @@ XLB2 LAD_B2 N2 0 unit2
 XLB3 LAD_B3 N3 0 unit2
 XLB4 LAD_B4 N4 0 unit2
 XLB5 LAD_B5 N5 0 unit2
-XR01 N0 N1 0 rppd w=2.5e-6 l=96e-6 b=0 m=1
-XR12 N1 N2 0 rppd w=2.5e-6 l=96e-6 b=0 m=1
-XR23 N2 N3 0 rppd w=2.5e-6 l=96e-6 b=0 m=1
-XR34 N3 N4 0 rppd w=2.5e-6 l=96e-6 b=0 m=1
-XR45 N4 N5 0 rppd w=2.5e-6 l=96e-6 b=0 m=1
-XR5L N5 VLAD 0 rppd w=2.5e-6 l=96e-6 b=0 m=1
+XR01 N0 N1 0 rppd w=2.5e-6 l=96e-6 b=0
+XR12 N1 N2 0 rppd w=2.5e-6 l=96e-6 b=0
+XR23 N2 N3 0 rppd w=2.5e-6 l=96e-6 b=0
+XR34 N3 N4 0 rppd w=2.5e-6 l=96e-6 b=0
+XR45 N4 N5 0 rppd w=2.5e-6 l=96e-6 b=0
+XR5L N5 VLAD 0 rppd w=2.5e-6 l=96e-6 b=0
 XCLAD VLAD 0 cparasitic C=100f
 
 .csparam dvdd_level={dvdd}
