@@ -32,7 +32,12 @@ set refbuf_worst = 1000
 set outbuf_worst = 1000
 set failures = 0
 * Sweep steps of codes 0, 64, 65, 128, 192, 235, 256, 277, 320, 384, 448 and 511
+* The steps follow the sweep's Gray order, so each code is checked on v(code)
+set codes = ( 0 64 65 128 192 235 256 277 320 384 448 511 )
+let index = 0
 foreach step 0 127 126 128 255 205 256 281 383 384 511 469
+  let index = index + 1
+  set wanted = $codes[$&index]
 
 * Each code's operating point: first with its latches held by the presets,
 * then, from those node voltages as nodesets, with the presets off
@@ -51,9 +56,9 @@ foreach step 0 127 126 128 255 205 256 281 383 384 511 469
   let lsb = v(vrefin) / 512
   let ref_error = abs(v(vrefb) - v(vrefin)) / lsb
   let out_error = abs(v(vlad) - $code * lsb) / lsb
-  let dead = (ref_error gt 1) + (out_error gt 4) + (v(preset_on) ne 0)
+  let dead = (ref_error gt 1) + (out_error gt 4) + (v(preset_on) ne 0) + (code_now ne $wanted)
   if dead > 0
-    echo "dead at code $code: VREFB off by $&ref_error LSB, VLAD off by $&out_error LSB"
+    echo "dead at code $code, meant to be $wanted: VREFB off by $&ref_error LSB, VLAD off by $&out_error LSB"
     let count = $failures + 1
     set failures = "$&count"
   end
