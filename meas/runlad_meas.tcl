@@ -6,6 +6,7 @@ namespace eval ::meas {
     variable last_code 511
     variable settle_band 1.17e-3
     variable settle_hold 5e-6
+    variable supply_members {0 21 31 32 43 63}
 }
 
 # Read a record of numeric columns
@@ -35,6 +36,11 @@ proc ::meas::read_record {path columns} {
         foreach word $words {
             if {![string is double -strict $word]} {
                 error "$path line $number: '$word' is not a number"
+            }
+
+            # Tcl reads nan and inf as numbers, so catch them here
+            if {[catch {expr {$word * 0.0 == 0.0}} finite] || !$finite} {
+                error "$path line $number: '$word' is not a finite number"
             }
         }
         lappend rows $words
@@ -87,11 +93,15 @@ proc ::meas::linearity {rows vref} {
     set dnl_code $first_code
     set inl_worst 0.0
     set inl_code $first_code
+    set dnl_of [dict create]
+    set inl_of [dict create $first_code 0.0]
     set previous $v_first
     for {set code [expr {$first_code + 1}]} {$code <= $last_code} {incr code} {
         set voltage [dict get $table $code]
         set dnl [expr {($voltage - $previous) / $lsb - 1.0}]
         set inl [expr {($voltage - $v_first - ($code - $first_code) * $lsb) / $lsb}]
+        dict set dnl_of $code $dnl
+        dict set inl_of $code $inl
         if {abs($dnl) > abs($dnl_worst)} {
             set dnl_worst $dnl
             set dnl_code $code
@@ -103,7 +113,108 @@ proc ::meas::linearity {rows vref} {
         set previous $voltage
     }
     return [dict create dnl_lsb [expr {abs($dnl_worst)}] inl_lsb [expr {abs($inl_worst)}] \
-        dnl_signed $dnl_worst dnl_code $dnl_code inl_signed $inl_worst inl_code $inl_code lsb $lsb]
+        dnl_signed $dnl_worst dnl_code $dnl_code inl_signed $inl_worst inl_code $inl_code lsb $lsb \
+        dnl_of $dnl_of inl_of $inl_of]
+}
+
+# Codes of the segment weights: each segment's base 64 J, then each bit alone on it
+proc ::meas::weight_codes {} {
+    set codes {}
+    for {set segment 0} {$segment < 8} {incr segment} {
+        set base [expr {64 * $segment}]
+        lappend codes $base
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend codes [expr {$base + (1 << $bit)}]
+        }
+    }
+    return $codes
+}
+
+# V(k) of all 512 codes from the segment weights, by superposition within each segment
+proc ::meas::superpose {rows} {
+    set table [code_table $rows]
+    set codes [weight_codes]
+    foreach code $codes {
+        if {![dict exists $table $code]} {
+            error "segment weights are incomplete: code $code is missing"
+        }
+    }
+    foreach code [dict keys $table] {
+        if {$code ni $codes} {
+            error "code $code is not a segment weight: expected the 56 codes 64 J and 64 J + 2^k"
+        }
+    }
+    set built {}
+    for {set code 0} {$code < 512} {incr code} {
+        set base [expr {$code & ~63}]
+        set voltage [dict get $table $base]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            if {($code >> $bit) & 1} {
+                set weight [expr {[dict get $table [expr {$base + (1 << $bit)}]] - [dict get $table $base]}]
+                set voltage [expr {$voltage + $weight}]
+            }
+        }
+        lappend built [list $code $voltage]
+    }
+    return $built
+}
+
+# Swept against superposed DNL(k) and INL(k), each endpoint fitted on its own
+proc ::meas::compare {swept superposed vref} {
+    variable first_code
+    variable last_code
+    set sweep [linearity $swept $vref]
+    set weights [linearity $superposed $vref]
+    set dnl_diff 0.0
+    set dnl_code [expr {$first_code + 1}]
+    set inl_diff 0.0
+    set inl_code $first_code
+    for {set code [expr {$first_code + 1}]} {$code <= $last_code} {incr code} {
+        set dnl [expr {[dict get $sweep dnl_of $code] - [dict get $weights dnl_of $code]}]
+        set inl [expr {[dict get $sweep inl_of $code] - [dict get $weights inl_of $code]}]
+        if {abs($dnl) > abs($dnl_diff)} {
+            set dnl_diff $dnl
+            set dnl_code $code
+        }
+        if {abs($inl) > abs($inl_diff)} {
+            set inl_diff $inl
+            set inl_code $code
+        }
+    }
+    dict set sweep dnl_diff_lsb [expr {abs($dnl_diff)}]
+    dict set sweep dnl_diff_code $dnl_code
+    dict set sweep inl_diff_lsb [expr {abs($inl_diff)}]
+    dict set sweep inl_diff_code $inl_code
+    return $sweep
+}
+
+# Largest VREFB current over every code against the supply bench's codes 64 J + B
+proc ::meas::current_peak {rows} {
+    variable supply_members
+    set peak_code {}
+    set peak -inf
+    set set_code {}
+    set set_peak -inf
+    foreach row $rows {
+        lassign $row code voltage current
+        set code [expr {round($code)}]
+        if {$current > $peak} {
+            set peak $current
+            set peak_code $code
+        }
+        if {$code >= 64 && ($code & 63) in $supply_members && $current > $set_peak} {
+            set set_peak $current
+            set set_code $code
+        }
+    }
+    if {$set_code eq {}} {
+        error "the record holds none of the supply bench's codes"
+    }
+    if {$peak <= 0.0} {
+        error "VREFB gives the ladder no current: the record is dead"
+    }
+    return [dict create peak_code $peak_code peak $peak set_code $set_code set_peak $set_peak \
+        iref_missed_ua [expr {($peak - $set_peak) * 1e6}]]
 }
 
 # Linear interpolation of a time record
@@ -281,18 +392,42 @@ proc ::meas::options {arguments defaults} {
 }
 
 proc ::meas::main {arguments} {
-    set usage "usage: runlad_meas.tcl linearity|settling|glitch RECORD ?-option value ...?"
-    if {[llength $arguments] < 2 || [llength $arguments] % 2 != 0} {
+    set usage "usage: runlad_meas.tcl linearity|weights|settling|glitch RECORD ?-option value ...?\n       runlad_meas.tcl compare SWEEP WEIGHTS ?-option value ...?"
+    lassign $arguments kind path
+    set first_option [expr {$kind eq "compare" ? 3 : 2}]
+    if {[llength $arguments] < $first_option || ([llength $arguments] - $first_option) % 2 != 0} {
         error $usage
     }
-    lassign $arguments kind path
-    set rest [lrange $arguments 2 end]
+    set rest [lrange $arguments $first_option end]
     switch -- $kind {
         linearity {
             set options [options $rest {vref 1.2}]
             set figures [linearity [read_record $path 2] [dict get $options vref]]
             puts "worst DNL at code [dict get $figures dnl_code], worst INL at code [dict get $figures inl_code]"
             report $figures {dnl_lsb inl_lsb}
+        }
+        weights {
+            set options [options $rest {vref 1.2}]
+            set built [superpose [read_record $path 3]]
+            set figures [linearity $built [dict get $options vref]]
+            puts "V(k) of 512 codes built from 56 simulated segment weights"
+            puts "worst DNL at code [dict get $figures dnl_code], worst INL at code [dict get $figures inl_code]"
+            report $figures {dnl_lsb inl_lsb}
+        }
+        compare {
+            set options [options $rest {vref 1.2}]
+            set swept [read_record $path 3]
+            set built [superpose [read_record [lindex $arguments 2] 3]]
+            set figures [compare $swept $built [dict get $options vref]]
+            set currents [current_peak $swept]
+            puts "swept DNL worst at code [dict get $figures dnl_code], INL at code [dict get $figures inl_code]"
+            puts "swept against superposed: DNL(k) apart most at code [dict get $figures dnl_diff_code],\
+                INL(k) at code [dict get $figures inl_diff_code]"
+            puts [format "largest VREFB current %.2f uA at code %d, %.2f uA at code %d of the supply codes" \
+                [expr {[dict get $currents peak] * 1e6}] [dict get $currents peak_code] \
+                [expr {[dict get $currents set_peak] * 1e6}] [dict get $currents set_code]]
+            report $figures {dnl_lsb inl_lsb dnl_diff_lsb inl_diff_lsb}
+            report $currents {iref_missed_ua}
         }
         settling {
             set options [options $rest {code 511 vref 1.2}]

@@ -164,6 +164,179 @@ test linearity-command-line {the command prints both figures} -body {
     list [format %.3f [figure $output dnl_lsb]] [format %.3f [figure $output inl_lsb]]
 } -result {0.200 0.200}
 
+test linearity-not-finite {a NaN or infinite voltage fails with its own message} -body {
+    set rows [ramp]
+    lset rows 200 1 nan
+    set nan [run_meas linearity [write_case nan_ramp.txt $rows]]
+    lset rows 200 1 -inf
+    set infinite [run_meas linearity [write_case infinite_ramp.txt $rows]]
+    list [string match "1 *'nan' is not a finite number*" $nan] [string match "1 *'-inf' is not a finite number*" $infinite]
+} -result {1 1}
+
+# Segment weights
+
+# Record of the 56 weight codes {code voltage current}, with errors {code offset_lsb}
+proc weight_record {{errors {}}} {
+    global lsb
+    set rows {}
+    foreach code [::meas::weight_codes] {
+        set level $code
+        foreach error $errors {
+            lassign $error at offset
+            if {$code == $at} {
+                set level [expr {$level + $offset}]
+            }
+        }
+        lappend rows [list $code [expr {$level * $lsb}] 1e-4]
+    }
+    return $rows
+}
+
+# Full sweep record {code voltage current}, with bumps {first count offset_lsb}
+proc sweep_record {{bumps {}} {peak_code 235}} {
+    set rows {}
+    foreach row [ramp $bumps] {
+        lassign $row code voltage
+        set current [expr {200e-6 - 1e-8 * abs($code - $peak_code)}]
+        lappend rows [list $code $voltage $current]
+    }
+    return $rows
+}
+
+test weights-codes {56 codes, bases and single bits} -body {
+    set codes [::meas::weight_codes]
+    list [llength $codes] [lrange $codes 0 7] [lindex $codes end]
+} -result {56 {0 1 2 4 8 16 32 64} 480}
+
+test weights-ideal {ideal weights build an ideal ramp} -body {
+    set built [::meas::superpose [::meas::read_record [write_case weights_ideal.txt [weight_record]] 3]]
+    set figures [::meas::linearity $built $vref]
+    list [llength $built] [near [dict get $figures dnl_lsb] 0 1e-9] [near [dict get $figures inl_lsb] 0 1e-9]
+} -result {512 1 1}
+
+test weights-bit-error {a bit weight 0.3 LSB high in one segment shows at each code with that bit} -body {
+    set path [write_case weights_bit_error.txt [weight_record {{136 0.3}}]]
+    set built [::meas::superpose [::meas::read_record $path 3]]
+    set figures [::meas::linearity $built $vref]
+    list [format %.3f [expr {[lindex $built 136 1] / $lsb}]] [format %.3f [expr {[lindex $built 135 1] / $lsb}]] \
+        [format %.3f [expr {[lindex $built 184 1] / $lsb}]] [format %.3f [expr {[lindex $built 192 1] / $lsb}]] \
+        [format %.3f [dict get $figures dnl_lsb]] [format %.3f [dict get $figures inl_lsb]]
+} -result {136.300 135.000 184.300 192.000 0.300 0.300}
+
+# The same weight error repeats at every code that holds its bit, so these
+# tests check the worst figure and its segment, not the first code of a tie
+test weights-worst-first {larger weight error in the lower segment} -body {
+    set path [write_case weights_worst_first.txt [weight_record {{66 -0.45} {388 0.2}}]]
+    set figures [::meas::linearity [::meas::superpose [::meas::read_record $path 3]] $vref]
+    list [format %.3f [dict get $figures dnl_lsb]] [expr {[dict get $figures dnl_code] / 64}] \
+        [format %.3f [dict get $figures inl_signed]] [expr {[dict get $figures inl_code] / 64}]
+} -result {0.450 1 -0.450 1}
+
+test weights-worst-last {larger weight error in the upper segment} -body {
+    set path [write_case weights_worst_last.txt [weight_record {{66 -0.2} {388 0.45}}]]
+    set figures [::meas::linearity [::meas::superpose [::meas::read_record $path 3]] $vref]
+    list [format %.3f [dict get $figures dnl_lsb]] [expr {[dict get $figures dnl_code] / 64}] \
+        [format %.3f [dict get $figures inl_signed]] [expr {[dict get $figures inl_code] / 64}]
+} -result {0.450 6 0.450 6}
+
+test weights-swapped-segments {two segments' weights in swapped order} -body {
+    set rows [weight_record]
+    for {set index 14} {$index < 21} {incr index} {
+        set upper [lindex $rows [expr {$index + 7}] 1]
+        lset rows [expr {$index + 7}] 1 [lindex $rows $index 1]
+        lset rows $index 1 $upper
+    }
+    set figures [::meas::linearity [::meas::superpose $rows] $vref]
+    list [format %.2f [dict get $figures dnl_signed]] [dict get $figures dnl_code] \
+        [format %.2f [dict get $figures inl_lsb]]
+} -result {-128.00 192 64.00}
+
+test weights-missing {a record without one weight code fails} -body {
+    set rows [lreplace [weight_record] 20 20]
+    run_meas weights [write_case weights_missing.txt $rows]
+} -match glob -result {1 *incomplete: code 160 is missing*}
+
+test weights-extra {a full sweep is not a weight record} -body {
+    run_meas weights [write_case weights_extra.txt [sweep_record]]
+} -match glob -result {1 *code 3 is not a segment weight*}
+
+test weights-command-line {the command prints both figures} -body {
+    set output [lindex [run_meas weights [write_case weights_command.txt [weight_record {{264 0.25}}]]] 1]
+    list [format %.3f [figure $output dnl_lsb]] [format %.3f [figure $output inl_lsb]] \
+        [string match "*built from 56 simulated segment weights*" $output]
+} -result {0.250 0.250 1}
+
+# Sweep against weights
+
+test compare-equal {a sweep equal to its weights reads zero apart} -body {
+    set swept [sweep_record]
+    set built [::meas::superpose [weight_record]]
+    set figures [::meas::compare $swept $built $vref]
+    list [near [dict get $figures dnl_diff_lsb] 0 1e-9] [near [dict get $figures inl_diff_lsb] 0 1e-9]
+} -result {1 1}
+
+# INL ties over each bump's ten codes, so its code is checked to the bump
+test compare-bump-first {larger sweep bump first} -body {
+    set swept [sweep_record {{300 10 0.06} {310 10 0.02} {400 10 -0.03} {410 10 -0.01}}]
+    set figures [::meas::compare $swept [::meas::superpose [weight_record]] $vref]
+    list [format %.3f [dict get $figures dnl_diff_lsb]] [dict get $figures dnl_diff_code] \
+        [format %.3f [dict get $figures inl_diff_lsb]] [expr {[dict get $figures inl_diff_code] / 10 * 10}]
+} -result {0.060 300 0.060 300}
+
+test compare-bump-last {larger sweep bump last} -body {
+    set swept [sweep_record {{300 10 0.03} {310 10 0.01} {400 10 -0.06} {410 10 -0.02}}]
+    set figures [::meas::compare $swept [::meas::superpose [weight_record]] $vref]
+    list [format %.3f [dict get $figures dnl_diff_lsb]] [dict get $figures dnl_diff_code] \
+        [format %.3f [dict get $figures inl_diff_lsb]] [expr {[dict get $figures inl_diff_code] / 10 * 10}]
+} -result {0.060 400 0.060 400}
+
+test compare-endpoint-fit {a gain error alone is not a difference} -body {
+    set swept {}
+    foreach row [sweep_record] {
+        lset row 1 [expr {0.98 * [lindex $row 1] + 0.002}]
+        lappend swept $row
+    }
+    set figures [::meas::compare $swept [::meas::superpose [weight_record]] $vref]
+    list [near [dict get $figures dnl_diff_lsb] 0 1e-9] [near [dict get $figures inl_diff_lsb] 0 1e-9]
+} -result {1 1}
+
+test compare-current-inside {the current's peak at code 235 is inside the supply codes} -body {
+    set currents [::meas::current_peak [sweep_record {} 235]]
+    list [dict get $currents peak_code] [dict get $currents set_code] [dict get $currents iref_missed_ua]
+} -result {235 235 0.0}
+
+test compare-current-outside {a peak at code 236 is outside, by its excess} -body {
+    set currents [::meas::current_peak [sweep_record {} 236]]
+    list [dict get $currents peak_code] [dict get $currents set_code] \
+        [format %.4f [dict get $currents iref_missed_ua]]
+} -result {236 235 0.0100}
+
+test compare-current-dead {a record with no VREFB current fails} -body {
+    set rows {}
+    foreach row [sweep_record] {
+        lappend rows [lreplace $row 2 2 0.0]
+    }
+    list [catch {::meas::current_peak $rows} message] $message
+} -match glob -result {1 *no current*}
+
+test compare-command-line {the command prints every figure of the sweep} -body {
+    set sweep [write_case compare_sweep.txt [sweep_record {{300 10 0.06} {310 10 0.02}} 277]]
+    set weights [write_case compare_weights.txt [weight_record]]
+    set output [lindex [run_meas compare $sweep $weights -vref $vref] 1]
+    list [format %.3f [figure $output dnl_lsb]] [format %.3f [figure $output dnl_diff_lsb]] \
+        [format %.3f [figure $output inl_diff_lsb]] [figure $output iref_missed_ua]
+} -result {0.060 0.060 0.060 0}
+
+test compare-truncated-sweep {a sweep that stops early fails} -body {
+    set sweep [write_case compare_truncated.txt [lrange [sweep_record] 0 300]]
+    set weights [write_case compare_weights_whole.txt [weight_record]]
+    run_meas compare $sweep $weights
+} -match glob -result {1 *truncated*code 301*}
+
+test compare-missing-weights {a missing weight record fails} -body {
+    run_meas compare [write_case compare_sweep_alone.txt [sweep_record]] [file join $cases no_weights.txt]
+} -match glob -result {1 *missing or unreadable*}
+
 # Settling
 
 set edge 2e-6

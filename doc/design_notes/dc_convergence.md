@@ -13,7 +13,7 @@ Two effects add up. Newton cannot carry a level-shifter latch from one state to 
 The DC benches take their switch lines from `benches/code_sweep.spice`, written by `benches/code_sweep_gen.tcl`:
 
 - The sweep visits the 512 codes in an order in which every step flips one leg. The thermometer count rises every 64 steps, and the 6 binary bits run through a Gray sequence in between.
-- Each step is eight sweep points, twelve below 0 C. Over all but the last, the switch lines and a 0.1 S preset on each of the leg's seven latch and driver nodes move from the old state to the new one. At the last point the presets are off, so the measured point is an operating point of the unaltered circuit. The bench refuses the run if a preset is on at a measured point.
+- Each step is twelve sweep points at every corner. Over all but the last, the switch lines and a 0.1 S preset on each of the leg's seven latch and driver nodes move from the old state to the new one. At the last point the presets are off, so the measured point is an operating point of the unaltered circuit. The bench refuses the run if a preset is on at a measured point.
 - The first point holds code 0 with its presets on, which gets the first operating point in every sample.
 - Single operating points (offset, stability) are solved first with the presets on, then again from those node voltages as nodesets with the presets off.
 
@@ -33,4 +33,4 @@ A looser reltol (1e-3), a larger gmin, KLU, pinning the inverter output IN_B, sw
 
 ## Still open
 
-At -40 C the fallbacks come only on steps where a leg goes down (steps 3 and 6 of the first six, with eight points). In a leg that is down, the node NOR_MID between the two off PMOS of the pull-up NOR is held by leakage alone, which at -40 C is some 1000 times smaller than at 27 C. Pinning NOR_MID to AVDD during the ramp made every step fall back, which points at that node. A preset that moves NOR_MID to its own leaked level, read from a leg that is down, would let the cold sweep use eight points too. It is not finished, and until then the linearity runs at the slow corner take about twice as long as the others.
+At -40 C the fallbacks come only on steps where a leg goes down (steps 3 and 6 of the first six, with eight points). In a leg that is down, the node NOR_MID between the two off PMOS of the pull-up NOR is held by leakage alone, which at -40 C is some 1000 times smaller than at 27 C. Pinning NOR_MID to AVDD during the ramp made every step fall back, which points at that node. A preset that moves NOR_MID to its own leaked level would let every corner use eight points. It is not built. Since the linearity bench takes 56 codes instead of 512 (design note linearity_ci_time), the benches keep twelve points a step everywhere, which costs about half as much again as eight at tt and fast.
