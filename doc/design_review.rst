@@ -49,7 +49,7 @@ First review
      - The supply code set missed the ladder current's true peak at codes 235 and 277, and a negative or dead current passed.
      - moderate
      - Codes 64 J + B with B in 0, 21, 31, 32, 43 and 63. Currents printed as drawn, after the alive check.
-     - ``supply_current`` row (``benches/supply.sp``). The DC sweep that shows the peak lies inside the set is not built yet (``supply_code_search``).
+     - ``supply_current`` row (``benches/supply.sp``). The ``supply_code_set`` row of ``benches/linearity_sweep.sp`` sweeps every code at every corner and holds the largest VREFB current to the largest at the supply bench's codes.
    * - 8
      - Capacitance-only extraction hides wire resistance in the legs and rails.
      - serious
@@ -69,7 +69,7 @@ First review
      - The drawn core has no locked limits of its own for its kind analog configuration.
      - serious
      - A limits file for the core, locked before layout.
-     - Not built yet (``layout``). The locked file has to be provided before the core is drawn.
+     - The locked ``runlad_core.limits.toml`` is copied into ``signoff/``. Its configuration comes with the drawn core, which is not built yet (``layout``).
    * - 12
      - The model takes an offset per corner, but only typical measured one.
      - moderate
@@ -113,3 +113,61 @@ Second review
      - serious
      - The layout rules will limit the bridge and VLAD wiring to 2 ohm, vias included, add it to the linearity estimate, and the layout script will fail above any wiring limit.
      - Layout is not built yet (``layout_bridge_wiring``).
+
+Review after the first build
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - At the midscale change VREFB, with about 0.25 pF on it, falls from 1.200 V to 0.83 V and stays 10 to 17 mV off for about 200 ns, because the reference buffer slews.
+     - serious
+     - A decoupling capacitor on VREFB in the core, with the reference buffer compensated for it and kept low in output impedance at high frequency.
+     - Not built yet (``refbuf_decoupling``).
+   * - 17
+     - The six falling bit legs reach 0 V about 2 ns before the rising thermometer leg starts, and the skew row compares legs switching the same way only.
+     - serious
+     - Rising and falling leg ends cross VREFB/2 within 0.2 ns on one CLK edge.
+     - Not built yet (``leg_skew_opposite``).
+   * - 18
+     - The 63 linearity runs, each a DC sweep of 512 codes, made CI take 3014 s.
+     - serious
+     - Linearity from 56 simulated segment weights by superposition in every run, and the full sweep at each corner as its check.
+     - ``linearity`` bench (``benches/linearity.sp``) and the ``sweep_dnl`` and ``sweep_inl`` rows of ``benches/linearity_sweep.sp`` at every corner. The CI time and the CPU time of each bench are in the README (design note linearity_ci_time).
+   * - 19
+     - The switch leg and both buffers were typed out by Python writers, not drawn.
+     - moderate
+     - Only the ladder keeps a writer, and the other cells are drawn in xschem.
+     - Not done yet (``cells_drawn``).
+   * - 20
+     - A VREFB row of 1 LSB at every instant can't be met, since the rising legs charge the ladder's own capacitance.
+     - serious
+     - No instantaneous VREFB row. The glitch bench prints VREFB's peak and lobe area as diagnostics.
+     - Not built yet (``glitch_diagnostics``).
+   * - 21
+     - Superposition of single legs misses the pull-up against pull-down difference, and a latch left half-way moves a low bit's weight unseen.
+     - serious
+     - Bits weighed in each thermometer segment (56 points), endpoint-fitted curves compared, and every leg end within a few mV of its rail at each point.
+     - ``sweep_dnl_match`` (0.05 LSB) and ``sweep_inl_match`` (0.1 LSB) rows at every corner. Both linearity benches refuse a run in which a leg end lies more than 5 mV from its rail. The measurement's own tests cover the superposition and the comparison.
+   * - 22
+     - The glitch budget left out the ladder's RC and counted the converter's latency against a reference launched at the CLK edge.
+     - moderate
+     - Both terms in the budget, and the reference launched when the legs switch.
+     - Not built yet (``glitch_diagnostics``).
+   * - 23
+     - A skew row of 0.2 ns allows 30 pV s at midscale, six times the stretch row.
+     - moderate
+     - The row stands, and the glitch analysis shows what the stretch row would need.
+     - Not built yet (``leg_skew_opposite``, ``glitch_stretch``).
+   * - 24
+     - A layout script that stops above a wiring limit turns the planted layout fault into a failed build that no row catches.
+     - moderate
+     - The script prints its wire resistances, tie distance and wide-line spacing, and a command bench holds them as rows.
+     - Not built yet (``layout``).
