@@ -89,32 +89,34 @@ proc ::meas::linearity {rows vref} {
             [expr {$lsb * 1e3}] [expr {$expected * 1e3}]]
     }
 
-    set dnl_worst 0.0
-    set dnl_code $first_code
-    set inl_worst 0.0
-    set inl_code $first_code
     set dnl_of [dict create]
     set inl_of [dict create $first_code 0.0]
     set previous $v_first
     for {set code [expr {$first_code + 1}]} {$code <= $last_code} {incr code} {
         set voltage [dict get $table $code]
-        set dnl [expr {($voltage - $previous) / $lsb - 1.0}]
-        set inl [expr {($voltage - $v_first - ($code - $first_code) * $lsb) / $lsb}]
-        dict set dnl_of $code $dnl
-        dict set inl_of $code $inl
-        if {abs($dnl) > abs($dnl_worst)} {
-            set dnl_worst $dnl
-            set dnl_code $code
-        }
-        if {abs($inl) > abs($inl_worst)} {
-            set inl_worst $inl
-            set inl_code $code
-        }
+        dict set dnl_of $code [expr {($voltage - $previous) / $lsb - 1.0}]
+        dict set inl_of $code [expr {($voltage - $v_first - ($code - $first_code) * $lsb) / $lsb}]
         set previous $voltage
     }
+    lassign [worst $dnl_of] dnl_worst dnl_code
+    lassign [worst $inl_of] inl_worst inl_code
     return [dict create dnl_lsb [expr {abs($dnl_worst)}] inl_lsb [expr {abs($inl_worst)}] \
         dnl_signed $dnl_worst dnl_code $dnl_code inl_signed $inl_worst inl_code $inl_code lsb $lsb \
         dnl_of $dnl_of inl_of $inl_of]
+}
+
+# The value of largest magnitude in a dict of values by code, and its code;
+# the first code wins a tie
+proc ::meas::worst {values} {
+    set worst 0.0
+    set worst_code [lindex [dict keys $values] 0]
+    dict for {code value} $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+            set worst_code $code
+        }
+    }
+    return [list $worst $worst_code]
 }
 
 # Codes of the segment weights: each segment's base 64 J, then each bit alone on it
@@ -165,22 +167,14 @@ proc ::meas::compare {swept superposed vref} {
     variable last_code
     set sweep [linearity $swept $vref]
     set weights [linearity $superposed $vref]
-    set dnl_diff 0.0
-    set dnl_code [expr {$first_code + 1}]
-    set inl_diff 0.0
-    set inl_code $first_code
+    set dnl_apart [dict create]
+    set inl_apart [dict create $first_code 0.0]
     for {set code [expr {$first_code + 1}]} {$code <= $last_code} {incr code} {
-        set dnl [expr {[dict get $sweep dnl_of $code] - [dict get $weights dnl_of $code]}]
-        set inl [expr {[dict get $sweep inl_of $code] - [dict get $weights inl_of $code]}]
-        if {abs($dnl) > abs($dnl_diff)} {
-            set dnl_diff $dnl
-            set dnl_code $code
-        }
-        if {abs($inl) > abs($inl_diff)} {
-            set inl_diff $inl
-            set inl_code $code
-        }
+        dict set dnl_apart $code [expr {[dict get $sweep dnl_of $code] - [dict get $weights dnl_of $code]}]
+        dict set inl_apart $code [expr {[dict get $sweep inl_of $code] - [dict get $weights inl_of $code]}]
     }
+    lassign [worst $dnl_apart] dnl_diff dnl_code
+    lassign [worst $inl_apart] inl_diff inl_code
     dict set sweep dnl_diff_lsb [expr {abs($dnl_diff)}]
     dict set sweep dnl_diff_code $dnl_code
     dict set sweep inl_diff_lsb [expr {abs($inl_diff)}]
