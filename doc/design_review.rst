@@ -140,7 +140,7 @@ Review after the first build
      - The 63 linearity runs, each a DC sweep of 512 codes, made CI take 3014 s.
      - serious
      - Linearity from 56 simulated segment weights by superposition in every run, and the full sweep at each corner as its check.
-     - ``linearity`` bench (``benches/linearity.sp``) and the ``sweep_dnl`` and ``sweep_inl`` rows of ``benches/linearity_sweep.sp`` at every corner. The CI time and the CPU time of each bench are in the README (design note linearity_ci_time).
+     - ``linearity`` bench (``benches/linearity.sp``) and the ``sweep_dnl`` and ``sweep_inl`` rows of ``benches/linearity_sweep.sp`` at every corner. The CI time and the run time of each bench in that CI run are in the README (design note linearity_ci_time).
    * - 19
      - The switch leg and both buffers were typed out by Python writers, not drawn.
      - moderate

@@ -39,15 +39,20 @@ The converter is a segmented R-2R ladder: the three MSBs drive seven equal therm
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/runlad.toml` (run on 25 December 2026, 2867 s; its table is build/signoff/runlad/spec/table.md, which is not committed) on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout: the core is not drawn yet. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C).
+Every figure below comes from the `signoff run signoff/runlad.toml` of one `.ci/run` on a clean clone (run on 25 December 2026; the sign-off's spec step took 923 s; its table is build/signoff/runlad/spec/table.md, which is not committed) on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout: the core is not drawn yet. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C).
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
 | Whole converter, written codes (function_typ) | at most 1.5 LSB | 0.025 LSB | 0.073 LSB | fast |
-| DNL, codes 16 to 511 | at most 0.5 LSB | 0.0037 LSB | 0.020 LSB | fast |
-| DNL, 20 mismatch samples at each corner | at most 0.5 LSB | | 0.131 LSB | slow, sample 3 |
-| INL, endpoint fit | at most 1 LSB | 0.0096 LSB | 0.046 LSB | slow |
-| INL, 20 mismatch samples at each corner | at most 1 LSB | | 0.233 LSB | slow, sample 8 |
+| DNL, codes 16 to 511, from the 56 segment weights | at most 0.5 LSB | 0.013 LSB | 0.030 LSB | slow |
+| DNL, 20 mismatch samples at each corner, from the segment weights | at most 0.5 LSB | | 0.143 LSB | slow, sample 3 |
+| INL, endpoint fit, from the segment weights | at most 1 LSB | 0.015 LSB | 0.055 LSB | fast |
+| INL, 20 mismatch samples at each corner, from the segment weights | at most 1 LSB | | 0.226 LSB | slow, sample 8 |
+| DNL of the full 512-code sweep (linearity_sweep) | at most 0.5 LSB | 0.0037 LSB | 0.020 LSB | fast |
+| INL of the full 512-code sweep (linearity_sweep) | at most 1 LSB | 0.0096 LSB | 0.046 LSB | slow |
+| Sweep against segment weights, DNL(k) apart | at most 0.05 LSB | 0.0095 LSB | 0.021 LSB | fast |
+| Sweep against segment weights, INL(k) apart | at most 0.1 LSB | 0.011 LSB | 0.024 LSB | fast |
+| VREFB current peak outside the supply bench's codes | at most 0 uA | 0 uA | 0 uA | every corner; peak 199.9 uA at code 235, tt |
 | Output buffer offset, 30 samples | within 5 mV | -0.055 mV | -2.85 mV | tt, sample 25 |
 | Settling, 64 to 511 into 10 pF | at most 2 us | 0.46 us | 0.57 us | slow |
 | Reference buffer phase margin | at least 55 deg | 76.8 deg | 73.1 deg | fast |
@@ -62,7 +67,7 @@ Every figure below comes from one `signoff run signoff/runlad.toml` (run on 25 D
 | Device voltage above AVDD | at most 50 mV | 36 mV | 41 mV | fast |
 | VLAD while DVDD ramps, latches woken high | at most 64.5 LSB | 64.07 LSB | 64.10 LSB | slow |
 
-The glitch row is a stretch row and is not met. The model, the logic bench and the decoder's flow are not built yet, so their rows are not measured. Both stand in `signoff/pending` with every other open item.
+The glitch row is a stretch row and is not met. The rows of the full sweep, its agreement with the segment weights and the VREFB current's peak are the project's own, in `signoff/runlad.toml`. The model, the logic bench and the decoder's flow are not built yet, so their rows are not measured. They stand in `signoff/pending` with every other open item.
 
 ## Building and checking
 
@@ -73,7 +78,21 @@ You need the machine's EDA tools (ngspice, xschem, Yosys, the IHP SG13G2 PDK und
 | `make` | netlists the schematics, maps the decoder and runs the whole converter at typical (`signoff sim signoff/runlad.toml function --corner tt`) |
 | `make check` | runs the measurement's own tests (`tests/meas.test`, tcltest) and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. On a clean clone the whole run took 3014 s (50 minutes) on 8 cores, which is over the 30 minutes that CI is allowed; the cause and what would fix it are in `signoff/pending` (`ci_time`).
+`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. On a clean clone of main (25 December 2026, 8 cores) it took 1005 s, of which the sign-off's spec step took 923 s and its planted faults 76 s. The runs of each bench in that CI run, each on one thread, took (wall time of each run folder, summed; eight runs share the cores, so a run takes longer than it would alone):
+
+| Bench | Runs | Summed | Longest run |
+|---|---|---|---|
+| linearity (segment weights, nominal and 20 mismatch samples a corner) | 63 | 29.4 min | 1.1 min |
+| function | 3 | 14.8 min | 5.1 min |
+| linearity_sweep (all 512 codes and the weights, nominal) | 3 | 12.2 min | 7.2 min, slow |
+| supply | 1 | 8.5 min | 8.5 min |
+| glitch | 3 | 6.8 min | 2.3 min |
+| settling | 3 | 6.3 min | 2.1 min |
+| stability | 3 | 4.8 min | 2.2 min |
+| startup | 3 | 3.1 min | 1.1 min |
+| offset | 30 | 1.9 min | 0.1 min |
+| switch_leg | 3 | 1.6 min | 0.8 min |
+| wake | 3 | 0.7 min | 0.3 min |
 
 To work on one bench at one corner, run for example `signoff sim signoff/runlad.toml settling --corner tt`.
 
