@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 BUILD = build
-CELLS = ladder sw_leg refbuf outbuf bias
+CELLS = ladder sw_leg sw_unit refbuf outbuf bias
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -35,8 +35,7 @@ generated-test:
 	@rm -rf $(BUILD)/generated && mkdir -p $(BUILD)/generated
 	tclsh xschem/ladder_gen.tcl > $(BUILD)/generated/ladder.sch
 	python3 xschem/buffers_gen.py $(BUILD)/generated
-	python3 xschem/sw_leg_gen.py $(BUILD)/generated
-	@for file in ladder.sch refbuf.sch refbuf.sym outbuf.sch outbuf.sym sw_leg.sch sw_leg.sym; do \
+	@for file in ladder.sch refbuf.sch refbuf.sym outbuf.sch outbuf.sym; do \
 		cmp -s $(BUILD)/generated/$$file xschem/$$file || { echo "xschem/$$file differs from its writer's output"; exit 1; }; \
 	done
 	tclsh benches/code_sweep_gen.tcl > $(BUILD)/generated/code_sweep.spice

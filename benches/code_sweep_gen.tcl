@@ -83,12 +83,18 @@ foreach {instance line state} $legs {
 
 # Node and its level when the leg is up (1) or down (0)
 set nodes {SHIFT 1 SHIFT_B 0 UP_B 0 GATE_UP 1 GATE_UP_B 0 DOWN_B 1 GATE_DOWN 0}
+# The gate lines leave the driver, so they are nets of the array
+set outer {GATE_UP gu GATE_UP_B gub GATE_DOWN gd}
 
 foreach {instance line state} $legs {
     puts ""
     puts "* Leg $instance"
     foreach {node up} $nodes {
-        set path $array.$instance.[string tolower $node]
+        if {[dict exists $outer $node]} {
+            set path $array.[dict get $outer $node]_[string range $instance 1 end]
+        } else {
+            set path $array.$instance.[string tolower $node]
+        }
         if {$up} {
             set level "v(avdd) * v(state_$instance)"
         } else {

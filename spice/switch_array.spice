@@ -4,37 +4,52 @@
 + LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
 + VREFB AVDD DVDD VSS
 
-* thermometer legs
-XT0 THERM0 DVOK LEG_T0 VREFB AVDD DVDD VSS sw_leg
-XT1 THERM1 DVOK LEG_T1 VREFB AVDD DVDD VSS sw_leg
-XT2 THERM2 DVOK LEG_T2 VREFB AVDD DVDD VSS sw_leg
-XT3 THERM3 DVOK LEG_T3 VREFB AVDD DVDD VSS sw_leg
-XT4 THERM4 DVOK LEG_T4 VREFB AVDD DVDD VSS sw_leg
-XT5 THERM5 DVOK LEG_T5 VREFB AVDD DVDD VSS sw_leg
-XT6 THERM6 DVOK LEG_T6 VREFB AVDD DVDD VSS sw_leg
+* Thermometer legs, eight unit switches each
+XT0 THERM0 DVOK GU_T0 GUB_T0 GD_T0 AVDD DVDD VSS sw_leg
+XST0 GU_T0 GUB_T0 GD_T0 LEG_T0 VREFB VSS leg_switch_8
+XT1 THERM1 DVOK GU_T1 GUB_T1 GD_T1 AVDD DVDD VSS sw_leg
+XST1 GU_T1 GUB_T1 GD_T1 LEG_T1 VREFB VSS leg_switch_8
+XT2 THERM2 DVOK GU_T2 GUB_T2 GD_T2 AVDD DVDD VSS sw_leg
+XST2 GU_T2 GUB_T2 GD_T2 LEG_T2 VREFB VSS leg_switch_8
+XT3 THERM3 DVOK GU_T3 GUB_T3 GD_T3 AVDD DVDD VSS sw_leg
+XST3 GU_T3 GUB_T3 GD_T3 LEG_T3 VREFB VSS leg_switch_8
+XT4 THERM4 DVOK GU_T4 GUB_T4 GD_T4 AVDD DVDD VSS sw_leg
+XST4 GU_T4 GUB_T4 GD_T4 LEG_T4 VREFB VSS leg_switch_8
+XT5 THERM5 DVOK GU_T5 GUB_T5 GD_T5 AVDD DVDD VSS sw_leg
+XST5 GU_T5 GUB_T5 GD_T5 LEG_T5 VREFB VSS leg_switch_8
+XT6 THERM6 DVOK GU_T6 GUB_T6 GD_T6 AVDD DVDD VSS sw_leg
+XST6 GU_T6 GUB_T6 GD_T6 LEG_T6 VREFB VSS leg_switch_8
 
-* binary legs
-XB0 BIN0 DVOK LEG_B0 VREFB AVDD DVDD VSS sw_leg
-XB1 BIN1 DVOK LEG_B1 VREFB AVDD DVDD VSS sw_leg
-XB2 BIN2 DVOK LEG_B2 VREFB AVDD DVDD VSS sw_leg
-XB3 BIN3 DVOK LEG_B3 VREFB AVDD DVDD VSS sw_leg
-XB4 BIN4 DVOK LEG_B4 VREFB AVDD DVDD VSS sw_leg
-XB5 BIN5 DVOK LEG_B5 VREFB AVDD DVDD VSS sw_leg
+* Binary legs, switches scaled with weight down to a floor of four units
+* A leg of fewer units crosses later on the units' own gate ramp, 0.14 ns at one unit, which the skew rows do not allow
+XB0 BIN0 DVOK GU_B0 GUB_B0 GD_B0 AVDD DVDD VSS sw_leg
+XSB0 GU_B0 GUB_B0 GD_B0 LEG_B0 VREFB VSS leg_switch_4
+XB1 BIN1 DVOK GU_B1 GUB_B1 GD_B1 AVDD DVDD VSS sw_leg
+XSB1 GU_B1 GUB_B1 GD_B1 LEG_B1 VREFB VSS leg_switch_4
+XB2 BIN2 DVOK GU_B2 GUB_B2 GD_B2 AVDD DVDD VSS sw_leg
+XSB2 GU_B2 GUB_B2 GD_B2 LEG_B2 VREFB VSS leg_switch_4
+XB3 BIN3 DVOK GU_B3 GUB_B3 GD_B3 AVDD DVDD VSS sw_leg
+XSB3 GU_B3 GUB_B3 GD_B3 LEG_B3 VREFB VSS leg_switch_4
+XB4 BIN4 DVOK GU_B4 GUB_B4 GD_B4 AVDD DVDD VSS sw_leg
+XSB4 GU_B4 GUB_B4 GD_B4 LEG_B4 VREFB VSS leg_switch_4
+XB5 BIN5 DVOK GU_B5 GUB_B5 GD_B5 AVDD DVDD VSS sw_leg
+XSB5 GU_B5 GUB_B5 GD_B5 LEG_B5 VREFB VSS leg_switch_8
 
-* termination leg, always pulled down
-XTERM VSS DVOK LEG_TERM VREFB AVDD DVDD VSS sw_leg
+* Termination leg, always pulled down
+XTERM VSS DVOK GU_TERM GUB_TERM GD_TERM AVDD DVDD VSS sw_leg
+XSTERM GU_TERM GUB_TERM GD_TERM LEG_TERM VREFB VSS leg_switch_8
 
 * DVDD-present detector
-XMD1 SENSE DVDD VSS VSS sg13_hv_nmos w=0.8u l=1u ng=1 m=1 ; trips near 0.8 V against 2 uA of load
-XMD2 SENSE VSS AVDD AVDD sg13_hv_pmos w=0.3u l=30u ng=1 m=1 ; 1 uA load, the only current with DVDD up
-XMD3 HYST DET_A AVDD AVDD sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1 ; adds the second load while DVOK is low
-XMD4 SENSE VSS HYST AVDD sg13_hv_pmos w=0.3u l=30u ng=1 m=1 ; second 1 uA load, sets the hysteresis
-XMD5 DET_A SENSE AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 m=1 ; long to limit crowbar current on a slow ramp
-XMD6 DET_A SENSE VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1 ; long to limit crowbar current on a slow ramp
-XMD7 DET_B DET_A AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1 ; buffer stage
-XMD8 DET_B DET_A VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1 ; buffer stage
-XMD9 DVOK DET_B AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; drives DVOK of all 14 legs
-XMD10 DVOK DET_B VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1 ; drives DVOK of all 14 legs
+XMD1 SENSE DVDD VSS VSS sg13_hv_nmos w=0.8u l=1u ng=1 ; trips near 0.8 V against 2 uA of load
+XMD2 SENSE VSS AVDD AVDD sg13_hv_pmos w=0.3u l=30u ng=1 ; 1 uA load, the only current with DVDD up
+XMD3 HYST DET_A AVDD AVDD sg13_hv_pmos w=0.3u l=0.5u ng=1 ; adds the second load while DVOK is low
+XMD4 SENSE VSS HYST AVDD sg13_hv_pmos w=0.3u l=30u ng=1 ; second 1 uA load, sets the hysteresis
+XMD5 DET_A SENSE AVDD AVDD sg13_hv_pmos w=0.3u l=2u ng=1 ; long to limit crowbar current on a slow ramp
+XMD6 DET_A SENSE VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 ; long to limit crowbar current on a slow ramp
+XMD7 DET_B DET_A AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 ; buffer stage
+XMD8 DET_B DET_A VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 ; buffer stage
+XMD9 DVOK DET_B AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=1 ; drives DVOK of all 14 legs
+XMD10 DVOK DET_B VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; drives DVOK of all 14 legs
 
 * wire loads
 XCDVOK DVOK VSS cparasitic C=100f ; DVOK runs past all 14 legs
@@ -55,3 +70,27 @@ XCB5 LEG_B5 VSS cparasitic C=20f ; leg wire to the ladder
 XCTERM LEG_TERM VSS cparasitic C=20f ; leg wire to the ladder
 
 .ends switch_array
+
+* Leg switches of 8 and 4 units
+* Dummy units have LEG and VREFB on VSS: they load the driver like a full leg and put no charge into VREFB or the ladder
+.subckt leg_switch_8 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS
+XU0 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU1 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU2 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU3 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU4 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU5 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU6 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU7 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+.ends leg_switch_8
+
+.subckt leg_switch_4 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS
+XU0 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU1 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU2 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XU3 GATE_UP GATE_UP_B GATE_DOWN LEG VREFB VSS sw_unit
+XD4 GATE_UP GATE_UP_B GATE_DOWN VSS VSS VSS sw_unit
+XD5 GATE_UP GATE_UP_B GATE_DOWN VSS VSS VSS sw_unit
+XD6 GATE_UP GATE_UP_B GATE_DOWN VSS VSS VSS sw_unit
+XD7 GATE_UP GATE_UP_B GATE_DOWN VSS VSS VSS sw_unit
+.ends leg_switch_4
