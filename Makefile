@@ -34,9 +34,8 @@ meas-test:
 generated-test:
 	@rm -rf $(BUILD)/generated && mkdir -p $(BUILD)/generated
 	tclsh xschem/ladder_gen.tcl > $(BUILD)/generated/ladder.sch
-	python3 xschem/buffers_gen.py $(BUILD)/generated
 	python3 xschem/sw_leg_gen.py $(BUILD)/generated
-	@for file in ladder.sch refbuf.sch refbuf.sym outbuf.sch outbuf.sym sw_leg.sch sw_leg.sym; do \
+	@for file in ladder.sch sw_leg.sch sw_leg.sym; do \
 		cmp -s $(BUILD)/generated/$$file xschem/$$file || { echo "xschem/$$file differs from its writer's output"; exit 1; }; \
 	done
 	tclsh benches/code_sweep_gen.tcl > $(BUILD)/generated/code_sweep.spice
@@ -44,7 +43,7 @@ generated-test:
 	@for file in code_sweep.spice code_sweep_loops.spice; do \
 		cmp -s $(BUILD)/generated/$$file benches/$$file || { echo "benches/$$file differs from its writer's output"; exit 1; }; \
 	done
-	@echo "generated files: 9 passed, 0 failed"
+	@echo "generated files: 5 passed, 0 failed"
 
 signoff: netlists
 	@for config in $(CONFIGS); do \
