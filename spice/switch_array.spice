@@ -36,6 +36,12 @@ XMD8 DET_B DET_A VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1 ; buffer stage
 XMD9 DVOK DET_B AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1 ; drives DVOK of all 14 legs
 XMD10 DVOK DET_B VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1 ; drives DVOK of all 14 legs
 
+* VREFB decoupling
+* Three plates of the kit's largest MIM device (5625 um2), 25 pF in all
+XCDEC1 VREFB VSS cap_cmim w=75u l=75u m=1 ; holds the code-change kick to tens of mV so refbuf answers without slewing
+XCDEC2 VREFB VSS cap_cmim w=75u l=75u m=1
+XCDEC3 VREFB VSS cap_cmim w=75u l=75u m=1
+
 * wire loads
 XCDVOK DVOK VSS cparasitic C=100f ; DVOK runs past all 14 legs
 XCVREFB VREFB VSS cparasitic C=200f ; VREFB rail along the array

@@ -57,15 +57,15 @@ C {lab_pin.sym} 1180 -200 0 0 {name=l26 lab=VC}
 C {lab_pin.sym} 1220 -170 0 1 {name=l27 lab=D2}
 C {lab_pin.sym} 1220 -200 0 1 {name=l28 lab=VSS}
 T {matched to M1C} 1310 -212 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1 l=8u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1 l=2u w=384u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l29 lab=D1}
 C {lab_pin.sym} 580 0 0 0 {name=l30 lab=VIN}
 C {lab_pin.sym} 620 30 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 620 0 0 1 {name=l32 lab=VSS}
 T {768 um2 holds the pair share of offset
-near 0.36 mV, W/L 12 keeps gm for
-3 MHz with CC} 710 -36 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M2 l=8u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+near 0.36 mV, W/L 192 keeps it in weak
+inversion, 0.25 mS at 10 uA} 710 -36 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M2 l=2u w=384u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=D2}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=VFB}
 C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=TAIL}
@@ -79,31 +79,32 @@ C {lab_pin.sym} 920 200 0 1 {name=l40 lab=VSS}
 T {tail 20 uA, saturated down to a 0.35 V
 tail node at the slow corner} 1010 176 0 0 0.2 0.2 {}
 T {Compensation} 1780 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=RZ w=2e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=RZ w=2e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -330 0 1 {name=l41 lab=X}
 C {lab_pin.sym} 1800 -270 0 1 {name=l42 lab=Z}
-T {1.6 kohm keeps the Miller zero in the
-left half plane at every load} 1890 -324 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=CC model=cap_cmim w=65e-6 l=65e-6 m=1 spiceprefix=X}
+T {3.9 kohm puts the Miller zero near the
+crossover, against the pole of M6 on
+the VREFB decoupling} 1890 -324 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=CC model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -130 0 1 {name=l43 lab=Z}
 C {lab_pin.sym} 1800 -70 0 1 {name=l44 lab=VOUT}
-T {6.3 pF, 3 MHz unity gain leaves
-margin for a heavy VREFB net} 1890 -124 0 0 0.2 0.2 {}
+T {5.4 pF, 7 to 9 MHz crossover with the
+pair, for a low output impedance} 1890 -124 0 0 0.2 0.2 {}
 T {Output stage} 2380 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=M6 l=0.5u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=M6 l=0.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 1 {name=l45 lab=AVDD}
 C {lab_pin.sym} 2380 -400 0 0 {name=l46 lab=X}
 C {lab_pin.sym} 2420 -370 0 1 {name=l47 lab=VOUT}
 C {lab_pin.sym} 2420 -400 0 1 {name=l48 lab=AVDD}
-T {400 um gives over 1 mS at the standing
-current and sources 0.28 mA at full load} 2510 -424 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=M7 l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {800 um near weak inversion, 2.7 mS at the
+standing current and 4.7 mS at full load} 2510 -424 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=M7 l=2u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l49 lab=VOUT}
 C {lab_pin.sym} 2380 200 0 0 {name=l50 lab=IBIAS}
 C {lab_pin.sym} 2420 230 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2420 200 0 1 {name=l52 lab=VSS}
-T {80 uA standing sink keeps M6 biased
-at zero ladder current} 2510 176 0 0 0.2 0.2 {}
+T {160 uA standing sink, the most the
+budget allows, sets gm of M6 at code 0} 2510 176 0 0 0.2 0.2 {}
 T {Wire load} 2380 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 40 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 2400 10 0 1 {name=l53 lab=VOUT}
