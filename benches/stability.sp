@@ -109,13 +109,17 @@ foreach step 0 127 126 128 255 205 256 281 383 384 511 469
     let phase = cph(return_ratio) * 180 / pi
     let gain_db = 20 * log10(gain[0])
     let phase_dc = phase[0]
+
+* Preset both measures, because a failed meas leaves them undefined and the check below would then be skipped
+    let crossover = -1
+    let phase_cross = 1000
     meas ac crossover when gain=1 fall=1
     meas ac phase_cross find phase at=crossover
     let margin = 180 + phase_cross
     echo "$name at code $code: loop gain $&gain_db dB, crossover $&crossover Hz, margin $&margin deg"
 
-* Reject a low loop gain, positive feedback or a wrapped phase
-    let bad = (gain_db lt 60) + (abs(phase_dc) gt 90) + (margin lt 0) + (margin gt 180)
+* Reject a missing crossover, a low loop gain, positive feedback or a wrapped phase
+    let bad = (crossover le 0) + (gain_db lt 60) + (abs(phase_dc) gt 90) + (margin lt 0) + (margin gt 180)
     if bad > 0
       echo "$name at code $code: no valid margin"
       let count = $failures + 1
