@@ -28,9 +28,17 @@ CRST RST_N 0 50f
 XDUT AVDD DVDD 0 VREFIN CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LOAD CLK RST_N VOUT runlad
 CL VOUT 0 10p
 
-* Reference output buffer, an ideal 1 LSB step through the ladder's 2.5 kohm at the same CLK edges
-VSTEP STEP 0 PWL(0 {255 * vrefin / 512} 15u {255 * vrefin / 512} 15.0001u {256 * vrefin / 512}
-+ 19u {256 * vrefin / 512} 19.0001u {255 * vrefin / 512})
+* Reference output buffer, an ideal 1 LSB step through the ladder's 2.5 kohm
+* Split the step over the seven legs that switch at midscale, half on LEG_T3 and a twelfth on each bit
+* leg, each taken as its end crosses VREFB/2. Through 2.5 kohm and the buffer this is one step launched
+* at the mean of the thermometer leg's and the bit legs' crossings, so latency is not counted as glitch.
+* TRACK keeps the step at code 255 until the load of code 255 has passed.
+.func crossed(leg, rail) {0.5 + 0.5 * tanh((leg - 0.5 * rail) / 0.02)}
+VTRACK TRACK 0 PWL(0 0 14u 0 14.0001u 1)
+BSTEP STEP 0 V = {vrefin / 512} * (255 + v(track) * (0.5 * crossed(v(xdut.xanalog.leg_t3), v(xdut.xanalog.vrefb))
++ + (6 - crossed(v(xdut.xanalog.leg_b0), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.leg_b1), v(xdut.xanalog.vrefb))
++ - crossed(v(xdut.xanalog.leg_b2), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.leg_b3), v(xdut.xanalog.vrefb))
++ - crossed(v(xdut.xanalog.leg_b4), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.leg_b5), v(xdut.xanalog.vrefb))) / 12))
 RSTEP STEP REFIN 2.5k
 XREFBIAS IB_REF_UNUSED IB_OUT_REF AVDD 0 bias
 CREFBIAS IB_REF_UNUSED 0 1p
@@ -41,7 +49,9 @@ CLREF REFOUT 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(refout) v(clk) v(vrefin) v(xdut.xanalog.vrefb)
+save v(vout) v(refout) v(clk) v(vrefin) v(xdut.xanalog.vrefb) v(step) v(xdut.xanalog.leg_t3)
+save v(xdut.xanalog.leg_b0) v(xdut.xanalog.leg_b1) v(xdut.xanalog.leg_b2) v(xdut.xanalog.leg_b3)
+save v(xdut.xanalog.leg_b4) v(xdut.xanalog.leg_b5)
 tran 5n 21.5u uic
 
 * Show the converter alive at code 255 before the midscale step
@@ -52,7 +62,7 @@ let lsb = vrefin_255 / 512
 if abs(vrefb_255 - vrefin_255) < lsb
   if abs(vout_255 - 255 * lsb) < 4 * lsb
     echo "alive: VREFB and VOUT at code 255"
-    wrdata glitch.dat v(vout) v(refout) v(clk)
+    wrdata glitch.dat v(vout) v(refout) v(clk) v(xdut.xanalog.vrefb) v(vrefin) v(step) v(xdut.xanalog.leg_t3) v(xdut.xanalog.leg_b0) v(xdut.xanalog.leg_b1) v(xdut.xanalog.leg_b2) v(xdut.xanalog.leg_b3) v(xdut.xanalog.leg_b4) v(xdut.xanalog.leg_b5)
     echo "wrote glitch.dat"
   else
     echo "dead: VOUT is not at code 255"

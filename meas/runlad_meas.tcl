@@ -7,6 +7,8 @@ namespace eval ::meas {
     variable settle_band 1.17e-3
     variable settle_hold 5e-6
     variable supply_members {0 21 31 32 43 63}
+    variable glitch_columns {time vout refout clk vrefb vrefin step leg_t3 leg_b0 leg_b1 leg_b2 leg_b3 leg_b4 leg_b5}
+    variable launch_tolerance 0.1e-9
 }
 
 # Read a record of numeric columns
@@ -306,12 +308,123 @@ proc ::meas::settling {rows level lsb} {
     return [dict create settle_us [expr {($last_out - $edge) * 1e6}] final $final edge $edge]
 }
 
-# Larger lobe of output minus reference after each CLK edge where the reference steps
+# Column of a glitch record by name
+proc ::meas::glitch_column {name} {
+    variable glitch_columns
+    return [lsearch -exact $glitch_columns $name]
+}
+
+# Time a leg end spends on its old side of VREFB/2 after the edge, empty if it does not switch
+# This is the crossing time when the leg crosses once; a kick on VREFB can make it cross three times.
+proc ::meas::leg_delay {rows column edge stop} {
+    set rail [glitch_column vrefb]
+    set old [expr {[value_at $rows $edge $column] - 0.5 * [value_at $rows $edge $rail]}]
+    set new [expr {[value_at $rows $stop $column] - 0.5 * [value_at $rows $stop $rail]}]
+    if {($old < 0) == ($new < 0)} {
+        return {}
+    }
+    set sign [expr {$old < 0 ? -1.0 : 1.0}]
+    set delay 0.0
+    set previous [list $edge [expr {abs($old)}]]
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t <= $edge} {
+            continue
+        }
+        if {$t > $stop} {
+            break
+        }
+        set side [expr {$sign * ([lindex $row $column] - 0.5 * [lindex $row $rail])}]
+        lassign $previous t0 s0
+        if {$s0 > 0 && $side > 0} {
+            set delay [expr {$delay + $t - $t0}]
+        } elseif {$s0 > 0 || $side > 0} {
+            set crossing [expr {$t0 + $s0 * ($t - $t0) / ($s0 - $side)}]
+            set delay [expr {$delay + ($s0 > 0 ? $crossing - $t0 : $t - $crossing)}]
+        }
+        set previous [list $t $side]
+    }
+    return $delay
+}
+
+# Launch of a stepping column after the edge, the time an ideal step there would give the same area
+proc ::meas::step_delay {rows column start edge stop} {
+    set before [value_at $rows $start $column]
+    set after [value_at $rows $stop $column]
+    set area 0.0
+    set previous [list $start 1.0]
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t <= $start || $t > $stop} {
+            continue
+        }
+        set rest [expr {1.0 - ([lindex $row $column] - $before) / ($after - $before)}]
+        lassign $previous t0 r0
+        set area [expr {$area + 0.5 * ($rest + $r0) * ($t - $t0)}]
+        set previous [list $t $rest]
+    }
+    return [expr {$area - ($edge - $start)}]
+}
+
+# Largest positive and negative areas of a difference, sample by sample
+proc ::meas::lobes {samples} {
+    set positive 0.0
+    set negative 0.0
+    set previous {}
+    foreach sample $samples {
+        lassign $sample t difference
+        if {$previous ne {}} {
+            lassign $previous t0 d0
+            set area [expr {0.5 * ($difference + $d0) * ($t - $t0)}]
+            if {$area > 0} {
+                set positive [expr {$positive + $area}]
+            } else {
+                set negative [expr {$negative - $area}]
+            }
+        }
+        set previous $sample
+    }
+    return [expr {max($positive, $negative)}]
+}
+
+# Launch of the reference after an edge, from the legs that switch there
+proc ::meas::launch {rows edge stop} {
+    set thermometer [leg_delay $rows [glitch_column leg_t3] $edge $stop]
+    set bits {}
+    foreach name {leg_b0 leg_b1 leg_b2 leg_b3 leg_b4 leg_b5} {
+        set delay [leg_delay $rows [glitch_column $name] $edge $stop]
+        if {$delay ne {}} {
+            lappend bits $delay
+        }
+    }
+    set groups {}
+    if {$thermometer ne {}} {
+        lappend groups $thermometer
+    }
+    if {[llength $bits] > 0} {
+        set bit_mean [expr {[tcl::mathop::+ {*}$bits] / [llength $bits]}]
+        lappend groups $bit_mean
+    } else {
+        set bit_mean {}
+    }
+    if {[llength $groups] == 0} {
+        error "no leg end crosses VREFB/2 after the CLK edge at $edge s, where the reference steps"
+    }
+    return [dict create thermometer $thermometer bits $bit_mean \
+        delay [expr {[tcl::mathop::+ {*}$groups] / [llength $groups]}]]
+}
+
+# Larger lobe of output minus reference after each CLK edge where the reference steps,
+# with the legs' launch delay and VREFB's disturbance there
 proc ::meas::glitch {rows window lsb} {
+    variable launch_tolerance
     check_time $rows
     set worst 0.0
-    set stepped 0
-    foreach edge [clock_edges $rows 3] {
+    set vrefb_peak 0.0
+    set vrefb_area 0.0
+    set delay_worst 0.0
+    set changes {}
+    foreach edge [clock_edges $rows [glitch_column clk]] {
         set start [expr {$edge - 0.1 * $window}]
         set stop [expr {$edge + $window}]
         set before_out [value_at $rows $start 1]
@@ -323,7 +436,6 @@ proc ::meas::glitch {rows window lsb} {
         if {abs($step_ref) < 0.5 * $lsb} {
             continue
         }
-        incr stepped
 
         # Reject an output that does not follow the reference step
         if {abs($step_out - $step_ref) > 0.5 * abs($step_ref)} {
@@ -331,38 +443,74 @@ proc ::meas::glitch {rows window lsb} {
                 [expr {$step_out * 1e3}] [expr {$step_ref * 1e3}] $edge]
         }
 
+        # Check that the reference's ideal step is launched when the legs switch
+        set launch [launch $rows $edge $stop]
+        set step_column [glitch_column step]
+        set ideal [expr {[value_at $rows $stop $step_column] - [value_at $rows $start $step_column]}]
+        if {abs($ideal) < 0.5 * $lsb} {
+            error "the reference's ideal step does not move at the CLK edge at $edge s"
+        }
+        set launched [step_delay $rows $step_column $start $edge $stop]
+        if {abs($launched - [dict get $launch delay]) > $launch_tolerance} {
+            error [format "the reference is launched %.3f ns after the CLK edge at %g s, the legs switch after %.3f ns" \
+                [expr {$launched * 1e9}] $edge [expr {[dict get $launch delay] * 1e9}]]
+        }
+
         # Remove the static step difference in the reference's own shape
         set residual [expr {$step_out - $step_ref}]
-        set positive 0.0
-        set negative 0.0
-        set previous {}
+        set samples {}
         foreach row $rows {
             lassign $row t out ref
             if {$t < $start || $t > $stop} {
                 continue
             }
             set shape [expr {($ref - $before_ref) / $step_ref}]
-            set difference [expr {$out - $before_out - ($ref - $before_ref) - $residual * $shape}]
-            if {$previous ne {}} {
-                lassign $previous t0 d0
-                set area [expr {0.5 * ($difference + $d0) * ($t - $t0)}]
-                if {$area > 0} {
-                    set positive [expr {$positive + $area}]
-                } else {
-                    set negative [expr {$negative - $area}]
-                }
+            lappend samples [list $t [expr {$out - $before_out - ($ref - $before_ref) - $residual * $shape}]]
+        }
+        set lobe [lobes $samples]
+
+        # Measure VREFB from its level before the change and after it, once the legs switch
+        set rail [glitch_column vrefb]
+        set input [glitch_column vrefin]
+        set offset_before [expr {[value_at $rows $start $rail] - [value_at $rows $start $input]}]
+        set offset_after [expr {[value_at $rows $stop $rail] - [value_at $rows $stop $input]}]
+        set switched [expr {$edge + [dict get $launch delay]}]
+        set peak 0.0
+        set samples {}
+        foreach row $rows {
+            set t [lindex $row 0]
+            if {$t < $start || $t > $stop} {
+                continue
             }
-            set previous [list $t $difference]
+            set offset [expr {[lindex $row $rail] - [lindex $row $input]}]
+            set peak [expr {max($peak, abs($offset))}]
+            set level [expr {$t < $switched ? $offset_before : $offset_after}]
+            lappend samples [list $t [expr {$offset - $level}]]
         }
-        set lobe [expr {max($positive, $negative)}]
-        if {$lobe > $worst} {
-            set worst $lobe
-        }
+        set area [lobes $samples]
+
+        set worst [expr {max($worst, $lobe)}]
+        set vrefb_peak [expr {max($vrefb_peak, $peak / $lsb)}]
+        set vrefb_area [expr {max($vrefb_area, $area)}]
+        set delay_worst [expr {max($delay_worst, [dict get $launch delay])}]
+        lappend changes [dict create edge $edge up [expr {$step_ref > 0}] impulse [expr {$lobe * 1e12}] \
+            thermometer [dict get $launch thermometer] bits [dict get $launch bits] delay [dict get $launch delay] \
+            vrefb_peak [expr {$peak / $lsb}] vrefb_area [expr {$area * 1e12}]]
     }
-    if {$stepped == 0} {
+    if {[llength $changes] == 0} {
         error "the reference does not step at any CLK edge"
     }
-    return [dict create impulse_pvs [expr {$worst * 1e12}] edges $stepped]
+    return [dict create impulse_pvs [expr {$worst * 1e12}] edges [llength $changes] \
+        vrefb_peak_lsb $vrefb_peak vrefb_area_pvs [expr {$vrefb_area * 1e12}] \
+        leg_delay_ns [expr {$delay_worst * 1e9}] changes $changes]
+}
+
+# Name a leg group's delay for the progress lines
+proc ::meas::leg_words {name delay} {
+    if {$delay eq {}} {
+        return "$name still"
+    }
+    return [format "%s after %.3f ns" $name [expr {$delay * 1e9}]]
 }
 
 # Print figures as name = value
@@ -434,9 +582,16 @@ proc ::meas::main {arguments} {
         glitch {
             set options [options $rest {window 2e-6 vref 1.2}]
             set lsb [expr {[dict get $options vref] / 512.0}]
-            set figures [glitch [read_record $path 4] [dict get $options window] $lsb]
+            set figures [glitch [read_record $path [llength $::meas::glitch_columns]] [dict get $options window] $lsb]
+            foreach change [dict get $figures changes] {
+                puts [format "%s at %.4f us: %s, %s, reference launched after %.3f ns; %.4g pV s, VREFB %.4g LSB and %.4g pV s" \
+                    [expr {[dict get $change up] ? "step up" : "step down"}] [expr {[dict get $change edge] * 1e6}] \
+                    [leg_words LEG_T3 [dict get $change thermometer]] [leg_words "bit legs" [dict get $change bits]] \
+                    [expr {[dict get $change delay] * 1e9}] [dict get $change impulse] \
+                    [dict get $change vrefb_peak] [dict get $change vrefb_area]]
+            }
             puts "glitch measured at [dict get $figures edges] CLK edges"
-            report $figures {impulse_pvs}
+            report $figures {impulse_pvs vrefb_peak_lsb vrefb_area_pvs leg_delay_ns}
         }
         default {
             error $usage

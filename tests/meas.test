@@ -441,20 +441,35 @@ test settling-garbled {a record with a missing column fails} -body {
 
 # Glitch
 
-# Reference steps one LSB up then down with 0.1 us filtering
-# The output takes gain times the reference step and adds lobes {delay area_pvs}
-proc glitch_record {edges lobes {stop 8e-6} {gain 1.0} {load_edges {}}} {
+# Reference steps one LSB up then down with 0.1 us filtering, launched when the legs switch
+# The output takes gain times the reference step and adds lobes {time area_pvs}.
+# Options: -delay from each CLK edge to the legs' crossing (one value, or one for each edge),
+# -launch clock to launch the reference at the CLK edge instead, -kicks on VREFB {time area_pvs},
+# -offset of VREFB from VREFIN and -shift of VREFB's level from code 255 to 256, both in volts.
+proc glitch_record {edges lobes {stop 8e-6} {gain 1.0} {load_edges {}} args} {
     global lsb tau
+    set options [dict merge {-delay 0.0 -launch legs -kicks {} -offset 0.0 -shift 0.0} $args]
+    set delays [dict get $options -delay]
+    set kick_tau 20e-9
     set rows {}
     for {set index 0} {$index * 1e-9 <= $stop} {incr index} {
         set t [expr {$index * 1e-9}]
         set step 0.0
+        set code 0.0
+        set ideal 255.0
         set sign 1
-        foreach edge $edges {
-            if {$t >= $edge} {
-                set x [expr {($t - $edge) / $tau}]
+        for {set number 0} {$number < [llength $edges]} {incr number} {
+            set edge [lindex $edges $number]
+            set switch [expr {$edge + [lindex $delays [expr {min($number, [llength $delays] - 1)}]]}]
+            set launch [expr {[dict get $options -launch] eq "clock" ? $edge : $switch}]
+            if {$t >= $launch} {
+                set x [expr {($t - $launch) / $tau}]
                 set step [expr {$step + $sign * $lsb * (1 - exp(-$x))}]
             }
+
+            # Ramp the legs and the ideal step over 2 ns about their crossing
+            set code [expr {$code + $sign * min(1.0, max(0.0, ($t - $switch + 1e-9) / 2e-9))}]
+            set ideal [expr {$ideal + $sign * min(1.0, max(0.0, ($t - $launch + 1e-9) / 2e-9))}]
             set sign [expr {-$sign}]
         }
         set reference [expr {255 * $lsb + $step}]
@@ -467,7 +482,22 @@ proc glitch_record {edges lobes {stop 8e-6} {gain 1.0} {load_edges {}}} {
                 set out [expr {$out + $area * 1e-12 / $tau * $x * exp(-$x)}]
             }
         }
-        lappend rows [list $t $out $reference [clock_at $t [concat $load_edges $edges]]]
+
+        # Add VREFB's offset, level shift and kicks
+        set vrefb [expr {1.2 + [dict get $options -offset] + [dict get $options -shift] * $code}]
+        foreach kick [dict get $options -kicks] {
+            lassign $kick at area
+            if {$t >= $at} {
+                set x [expr {($t - $at) / $kick_tau}]
+                set vrefb [expr {$vrefb + $area * 1e-12 / $kick_tau * $x * exp(-$x)}]
+            }
+        }
+
+        # Raise LEG_T3 and lower the six bit legs from code 255 to 256
+        set thermometer [expr {$vrefb * $code}]
+        set bit [expr {$vrefb * (1.0 - $code)}]
+        lappend rows [list $t $out $reference [clock_at $t [concat $load_edges $edges]] $vrefb 1.2 \
+            [expr {$ideal * $lsb}] $thermometer $bit $bit $bit $bit $bit $bit]
     }
     return $rows
 }
@@ -480,43 +510,43 @@ test glitch-44 {a filtered glitch of 44 pV s reads 44} -body {
 
 test glitch-negative-larger {negative lobe larger than positive} -body {
     set path [write_case glitch_negative_larger.txt [glitch_record {2e-6} {{2e-6 20} {2.4e-6 -44}}]]
-    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     near [dict get $figures impulse_pvs] 44 5
 } -result 1
 
 test glitch-positive-larger {positive lobe larger than negative} -body {
     set path [write_case glitch_positive_larger.txt [glitch_record {2e-6} {{2e-6 -20} {2.4e-6 44}}]]
-    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     near [dict get $figures impulse_pvs] 44 5
 } -result 1
 
 test glitch-two-edges-first {larger glitch on the first of two edges} -body {
     set path [write_case glitch_first_edge.txt [glitch_record {1e-6 5e-6} {{1e-6 30} {5e-6 10}}]]
-    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     list [near [dict get $figures impulse_pvs] 30 3] [dict get $figures edges]
 } -result {1 2}
 
 test glitch-two-edges-second {larger glitch on the second of two edges} -body {
     set path [write_case glitch_second_edge.txt [glitch_record {1e-6 5e-6} {{1e-6 10} {5e-6 30}}]]
-    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     list [near [dict get $figures impulse_pvs] 30 3] [dict get $figures edges]
 } -result {1 2}
 
 test glitch-load-edge-skipped {a CLK edge with no reference step is not measured} -body {
     set path [write_case glitch_load_edge.txt [glitch_record {3e-6} {{0.5e-6 80} {3e-6 12}} 6e-6 1.0 {0.5e-6}]]
-    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     list [near [dict get $figures impulse_pvs] 12 2] [dict get $figures edges]
 } -result {1 1}
 
 test glitch-clean {a clean step reads near zero} -body {
     set path [write_case glitch_clean.txt [glitch_record {2e-6} {}]]
-    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     near [dict get $figures impulse_pvs] 0 0.1
 } -result 1
 
 test glitch-step-error {a step 0.2 LSB larger than the reference is no glitch} -body {
     set path [write_case glitch_step_error.txt [glitch_record {2e-6} {} 8e-6 1.2]]
-    set figures [::meas::glitch [::meas::read_record $path 4] 2e-6 $lsb]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     near [dict get $figures impulse_pvs] 0 0.5
 } -result 1
 
@@ -533,7 +563,7 @@ test glitch-flat {a flat record fails} -body {
     set rows {}
     for {set index 0} {$index <= 6000} {incr index} {
         set t [expr {$index * 1e-9}]
-        lappend rows [list $t 0.6 0.6 [clock_at $t {2e-6}]]
+        lappend rows [list $t 0.6 0.6 [clock_at $t {2e-6}] 1.2 1.2 0.6 0.0 1.2 1.2 1.2 1.2 1.2 1.2]
     }
     run_meas glitch [write_case glitch_flat.txt $rows]
 } -match glob -result {1 *does not step at any CLK edge*}
@@ -541,6 +571,110 @@ test glitch-flat {a flat record fails} -body {
 test glitch-truncated {a record that ends inside the window fails} -body {
     run_meas glitch [write_case glitch_truncated.txt [glitch_record {2e-6} {{2e-6 44}} 3e-6]]
 } -match glob -result {1 *truncated*}
+
+# Launch of the reference
+
+# The sampled CLK crosses half its swing half a nanosecond before each edge, so delays read 0.5 ns long
+test glitch-delayed-clean {a clean step launched with the legs 3.2 ns after the edge reads near zero} -body {
+    set path [write_case glitch_delayed_clean.txt [glitch_record {2e-6} {} 8e-6 1.0 {} -delay 3.2e-9]]
+    set output [lindex [run_meas glitch $path] 1]
+    list [near [figure $output impulse_pvs] 0 0.1] [near [figure $output leg_delay_ns] 3.7 0.01]
+} -result {1 1}
+
+test glitch-launched-at-clock {a reference launched at the CLK edge while the legs switch later fails} -body {
+    run_meas glitch [write_case glitch_launched_at_clock.txt [glitch_record {2e-6} {} 8e-6 1.0 {} -delay 3.2e-9 -launch clock]]
+} -match glob -result {1 *reference is launched 0.500 ns*legs switch after 3.700 ns*}
+
+test glitch-delay-first-larger {the longer leg delay on the first of two changes} -body {
+    set path [write_case glitch_delay_first.txt [glitch_record {1e-6 5e-6} {} 8e-6 1.0 {} -delay {4e-9 2e-9}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    set changes [dict get $figures changes]
+    list [format %.2f [dict get $figures leg_delay_ns]] [format %.2f [expr {[dict get [lindex $changes 1] delay] * 1e9}]] \
+        [dict get [lindex $changes 0] up] [dict get [lindex $changes 1] up]
+} -result {4.50 2.50 1 0}
+
+test glitch-delay-second-larger {the longer leg delay on the second of two changes} -body {
+    set path [write_case glitch_delay_second.txt [glitch_record {1e-6 5e-6} {} 8e-6 1.0 {} -delay {2e-9 4e-9}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    list [format %.2f [dict get $figures leg_delay_ns]] [format %.2f [expr {[dict get [lindex [dict get $figures changes] 0] delay] * 1e9}]]
+} -result {4.50 2.50}
+
+test glitch-legs-still {legs that do not switch where the reference steps fail} -body {
+    set rows {}
+    foreach row [glitch_record {2e-6} {}] {
+        lappend rows [lreplace $row 7 13 0.0 1.2 1.2 1.2 1.2 1.2 1.2]
+    }
+    run_meas glitch [write_case glitch_legs_still.txt $rows]
+} -match glob -result {1 *no leg end crosses VREFB/2*}
+
+test glitch-old-record {a record without VREFB, VREFIN and the legs fails} -body {
+    set rows {}
+    foreach row [glitch_record {2e-6} {{2e-6 44}}] {
+        lappend rows [lrange $row 0 3]
+    }
+    run_meas glitch [write_case glitch_old_record.txt $rows]
+} -match glob -result {1 *expected 14 columns, found 4*}
+
+test glitch-garbled {a garbled VREFB value fails} -body {
+    set rows [glitch_record {2e-6} {}]
+    lset rows 2100 4 1.2x
+    run_meas glitch [write_case glitch_garbled.txt $rows]
+} -match glob -result {1 *'1.2x' is not a number*}
+
+# VREFB diagnostics
+
+# A kick of A pV s peaks at A / 20 ns / e
+test vrefb-kick {a 200 pV s dip with 0.3 mV of offset reads 200 pV s and a 3.38 mV peak} -body {
+    set path [write_case glitch_vrefb_kick.txt [glitch_record {2e-6} {} 8e-6 1.0 {} -delay 3e-9 \
+        -kicks {{2.000003e-6 -200}} -offset 0.3e-3]]
+    set output [lindex [run_meas glitch $path] 1]
+    list [near [figure $output vrefb_area_pvs] 200 5] \
+        [near [figure $output vrefb_peak_lsb] [expr {(200e-12 / 20e-9 / exp(1) - 0.3e-3) / $lsb}] 0.01] \
+        [near [figure $output impulse_pvs] 0 0.1]
+} -result {1 1 1}
+
+test vrefb-first-larger {the larger kick on the first of two changes} -body {
+    set path [write_case glitch_vrefb_first.txt [glitch_record {1e-6 5e-6} {} 8e-6 1.0 {} \
+        -kicks {{1e-6 -300} {5e-6 -100}}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    list [near [dict get $figures vrefb_area_pvs] 300 8] \
+        [near [dict get $figures vrefb_peak_lsb] [expr {300e-12 / 20e-9 / exp(1) / $lsb}] 0.01]
+} -result {1 1}
+
+test vrefb-second-larger {the larger kick on the second of two changes} -body {
+    set path [write_case glitch_vrefb_second.txt [glitch_record {1e-6 5e-6} {} 8e-6 1.0 {} \
+        -kicks {{1e-6 -100} {5e-6 -300}}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    list [near [dict get $figures vrefb_area_pvs] 300 8] \
+        [near [dict get $figures vrefb_peak_lsb] [expr {300e-12 / 20e-9 / exp(1) / $lsb}] 0.01]
+} -result {1 1}
+
+test vrefb-dip-larger {a dip larger than the overshoot after it} -body {
+    set path [write_case glitch_vrefb_dip.txt [glitch_record {2e-6} {} 8e-6 1.0 {} \
+        -kicks {{2e-6 -250} {2.2e-6 100}}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    near [dict get $figures vrefb_area_pvs] 250 6
+} -result 1
+
+test vrefb-overshoot-larger {an overshoot larger than the dip before it} -body {
+    set path [write_case glitch_vrefb_overshoot.txt [glitch_record {2e-6} {} 8e-6 1.0 {} \
+        -kicks {{2e-6 -100} {2.2e-6 250}}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    near [dict get $figures vrefb_area_pvs] 250 6
+} -result 1
+
+test vrefb-level-shift {a 20 uV move of VREFB's level between the codes is no lobe} -body {
+    set path [write_case glitch_vrefb_shift.txt [glitch_record {2e-6} {} 8e-6 1.0 {} -delay 3e-9 -shift 20e-6]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    near [dict get $figures vrefb_area_pvs] 0 0.5
+} -result 1
+
+test vrefb-load-edge-skipped {a kick at a CLK edge with no reference step is not counted} -body {
+    set path [write_case glitch_vrefb_load_edge.txt [glitch_record {3e-6} {} 6e-6 1.0 {0.5e-6} \
+        -kicks {{0.5e-6 -500} {3e-6 -100}}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    list [near [dict get $figures vrefb_area_pvs] 100 3] [dict get $figures edges]
+} -result {1 1}
 
 # Report and exit
 set passed $::tcltest::numTests(Passed)
