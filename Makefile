@@ -8,7 +8,7 @@ CELLS = ladder sw_leg refbuf outbuf bias
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check meas-test generated-test signoff function clean
+.PHONY: all netlists check meas-test generated-test signoff function supply-ramp clean
 
 all: function
 
@@ -23,6 +23,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Whole converter at typical
 function: netlists
 	signoff sim signoff/runlad.toml function --corner tt
+
+# Whole converter on a 1 ms ramp of both supplies at the slow corner, outside CI
+supply-ramp: netlists
+	signoff sim signoff/runlad.toml supply_ramp --corner slow
 
 # Own tests, then sign-off on every configuration
 check: meas-test generated-test signoff

@@ -1,0 +1,67 @@
+Runlad through a DVDD dip to 0.5 V
+.include spice/runlad.spice
+.include benches/code_drive.spice
+.include benches/latches_high.inc
+
+* Both supplies ramp in 10 us, every latch held high until 5 us and released while DVDD is still
+* below the detector's threshold, DVDD dips to 0.5 V for 1 us at 27 us
+VAVDD AVDD 0 PWL(0 0 10u {vdd})
+VPRESET PRESET 0 PWL(0 1 5u 1 6u 0)
+VDVDD DVDD 0 PWL(0 0 10u {dvdd} 27u {dvdd} 27.1u 0.5 28.1u 0.5 28.2u {dvdd})
+VREF VREFSRC 0 {vrefin}
+RREF VREFSRC VREFIN 1k
+
+* Code 64 from reset until 15 us, 300 loaded at 20 us, code lines low again at 21 us
+* RST_N follows DVDD through the dip, as the logic that drives it would.
+VRELEASE RELEASE 0 PWL(0 0 15u 0 15.01u 1)
+BRST RSTS 0 V = v(dvdd) * v(release)
+VSEQ SEQ 0 PWL(0 0.064 19.95u 0.064 19.951u 0.300 21u 0.300 21.001u 0)
+XCODE SEQ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 code_drive
+VLOAD LOADS 0 PWL(0 0 19.99u 0 19.9901u {dvdd} 20.01u {dvdd} 20.0101u 0)
+VCLK CLKS 0 PWL(0 0 20u 0 20.0001u {dvdd} 20.005u {dvdd} 20.0051u 0)
+RLOAD LOADS LOAD 1k
+RCLK CLKS CLK 1k
+RRST RSTS RST_N 1k
+CLOAD LOAD 0 50f
+CCLK CLK 0 50f
+CRST RST_N 0 50f
+
+* Converter and its load
+XDUT AVDD DVDD 0 VREFIN CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LOAD CLK RST_N VOUT runlad
+CL VOUT 0 10p
+
+* Give every node 1 Tohm to ground, so the latch nodes held by leakage alone at -40 C keep a usable timestep
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+save v(vout) v(vrefin) v(dvdd) v(xdut.xanalog.vrefb) v(xdut.xanalog.vlad) v(xdut.xanalog.xswitch.dvok)
+tran 10n 37u uic
+
+* Show the converter alive at code 300 before the dip
+meas tran vrefb_300 avg v(xdut.xanalog.vrefb) from=26u to=27u
+meas tran vout_300 avg v(vout) from=26u to=27u
+meas tran vrefin_300 avg v(vrefin) from=26u to=27u
+let lsb = vrefin_300 / 512
+if abs(vrefb_300 - vrefin_300) < lsb
+  if abs(vout_300 - 300 * lsb) < 4 * lsb
+    echo "alive: VREFB at VREFIN and VOUT at code 300 before the dip"
+
+* Report VOUT at the end of the dip and the highest VLAD over its last half
+    meas tran vout_dip find v(vout) at=28.1u
+    meas tran vlad_dip max v(xdut.xanalog.vlad) from=27.6u to=28.1u
+    let dip_vout_lsb = vout_dip / lsb
+    let dip_vlad_lsb = vlad_dip / lsb
+    print dip_vout_lsb dip_vlad_lsb
+
+* Report the code that VOUT holds after the dip
+    meas tran vout_after avg v(vout) from=35u to=37u
+    let after_code = vout_after / lsb
+    let after_error_lsb = abs(vout_after - 300 * lsb) / lsb
+    print after_code after_error_lsb
+  else
+    echo "dead: VOUT $&vout_300 V is not at code 300 before the dip"
+  end
+else
+  echo "dead: VREFB $&vrefb_300 V is not at VREFIN"
+end
+.endc
+.end
