@@ -27,7 +27,7 @@ CL VOUT 0 10p
 * Give every node 1 Tohm to ground, so the latch nodes held by leakage alone at -40 C keep a usable timestep
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(vout) v(vrefin) v(avdd) v(dvdd) v(xdut.xanalog.vrefb) v(xdut.xanalog.vlad) v(xdut.xanalog.xswitch.dvok)
+save v(vout) v(vrefin) v(avdd) v(dvdd) v(xdut.xanalog.vrefb) v(xdut.xanalog.vlad)
 tran 10n 85u uic
 
 * Show the converter alive at code 64 after the reset
