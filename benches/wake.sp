@@ -28,6 +28,7 @@ XSW THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BI
 + VREFB AVDD DVDD 0 switch_array
 XLADDER VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
 + 0 ladder
+XCVLAD VLAD 0 cparasitic C=60f ; VLAD route to the output buffer, about 300 um
 
 * Every level-shifter latch wakes in the pull-up state, held so through the operating point
 .ic v(xsw.xt0.shift)={vdd} v(xsw.xt0.shift_b)=0

@@ -11,6 +11,7 @@ Xswitch THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN
 + VREFB AVDD DVDD VSS switch_array
 Xladder VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
 + VSS ladder
+XCVLAD VLAD VSS cparasitic C=60f ; VLAD route to the output buffer, about 300 um
 Xoutbuf VLAD VOUT VOUT IB_OUT AVDD VSS outbuf
 .ends runlad_analog
 
