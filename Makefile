@@ -5,20 +5,38 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 BUILD = build
 CELLS = ladder sw_leg refbuf outbuf bias
+BENCH_LEAVES = refbuf outbuf bias
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check meas-test generated-test signoff function clean
+.PHONY: all netlists layout layout-picture check meas-test generated-test signoff function clean
 
 all: function
 
 # Schematic netlists of the leaf cells
-netlists: $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice) decoder-netlist
+netlists: $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice) $(foreach cell,$(BENCH_LEAVES),$(BUILD)/xschem/$(cell).subckt.spice) decoder-netlist
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Leaves that the drawn core's benches load as plain subcircuits, not as cells
+$(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no subcircuit $*"; exit 1; }
+
+# Drawn core: Magic script, its wiring figures and the GDS that sign-off reads
+LAYOUT_SOURCES = layout/runlad_core.tcl layout/draw.sh layout/finish_gds.py xschem/ladder_table.tcl
+
+layout: $(BUILD)/layout/runlad_core.gds
+
+$(BUILD)/layout/runlad_core.gds: $(LAYOUT_SOURCES)
+	sh layout/draw.sh $(BUILD)/layout
+
+# Picture of the core for the documents
+layout-picture: $(LAYOUT_SOURCES)
+	sh layout/draw.sh $(BUILD)/layout doc/runlad_core.png
 
 # Whole converter at typical
 function: netlists
@@ -46,7 +64,7 @@ generated-test:
 	done
 	@echo "generated files: 9 passed, 0 failed"
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

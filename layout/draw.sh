@@ -1,0 +1,37 @@
+#!/bin/sh
+# Runlad core drawing
+#
+# Usage: layout/draw.sh OUTPUT_DIR [PICTURE]
+# Draws the core with Magic, prints its wiring figures and writes
+# OUTPUT_DIR/runlad_core.gds with the EXTBlock layer Magic leaves out.
+set -eu
+
+out=${1:?usage: layout/draw.sh OUTPUT_DIR [PICTURE]}
+picture=${2:-}
+root=$(cd "$(dirname "$0")/.." && pwd)
+pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+python=${PYTHON_EXE:-python3}
+mkdir -p "$out"
+rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds"
+
+# Draw in Magic, from the output folder so that its scratch files land there
+echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"
+if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
+        -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
+        "$root/layout/runlad_core.tcl" </dev/null >magic.log 2>&1); then
+    grep "^runlad_core" "$out/magic.log" >&2 || true
+    echo "draw.sh: Magic failed on layout/runlad_core.tcl" >&2
+    exit 1
+fi
+test -s "$out/runlad_core.figures" || { echo "draw.sh: Magic wrote no figures" >&2; exit 1; }
+test -s "$out/runlad_core_magic.gds" || { echo "draw.sh: Magic wrote no GDS" >&2; exit 1; }
+
+# Add EXTBlock and, when asked, draw the picture
+if [ -n "$picture" ]; then
+    "$python" "$root/layout/finish_gds.py" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
+        "$picture" "$pdk/libs.tech/klayout/tech/sg13g2.lyp"
+else
+    "$python" "$root/layout/finish_gds.py" "$out/runlad_core_magic.gds" "$out/runlad_core.gds"
+fi
+
+cat "$out/runlad_core.figures"
