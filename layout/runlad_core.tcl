@@ -50,7 +50,6 @@ set via_between {
 }
 
 # Unit geometry of the kit's rppd with its guard ring, relative to the unit centre
-set ring_half_width 1.96
 set ring_metal_inner 1.73
 set ring_metal_outer 1.89
 set head_half_width 1.23
@@ -350,7 +349,6 @@ dict for {pair members} $pairs {
 
 # Run each lower stub down to its track or to the VLAD bus
 puts "runlad_core: running the lower stubs to tracks 1, 2 and the VLAD bus"
-set track_taps {}
 dict for {name track} $lower_track {
     set x [column_x [dict get $unit_column $name]]
     set leg_a [string match RT?A $name]
@@ -360,12 +358,10 @@ dict for {name track} $lower_track {
         rect metal1 [expr {$x - 2.5}] $track2_y0 [expr {$x + 2.5}] $top
         set ohm [run_ohm metal1 [expr {$top - ($track2_y0 + $track2_y1) / 2.0}] 5.0]
         set ohm [expr {$ohm + [via via1 [expr {$x - 2.5}] $track2_y0 [expr {$x + 2.5}] $track2_y1]}]
-        dict lappend track_taps $track $x
     } elseif {$track eq "track1"} {
         rect metal1 [expr {$x - 2.5}] $track1_y0 [expr {$x + 2.5}] $top
         set ohm [run_ohm metal1 [expr {$top - ($track1_y0 + $track1_y1) / 2.0}] 5.0]
         set ohm [expr {$ohm + [via via1 [expr {$x - 2.5}] $track1_y0 [expr {$x + 2.5}] $track1_y1]}]
-        dict lappend track_taps $track $x
     } elseif {$leg_a} {
         # Widen the stub only below band H, clear of the next slot's B pad
         rect metal1 [expr {$x - 4.0}] $track2_y1 [expr {$x + 4.0}] $top
@@ -384,18 +380,16 @@ dict for {name track} $lower_track {
     dict set stub_ohm $name $ohm
 }
 
-# Draw the node tracks
-proc track {name y0 y1 x1 x2} {
-    stack {metal2 metal3} $x1 $y0 $x2 $y1
-}
+# Draw the even nodes on track 1 and the crossed odd nodes on track 2
 foreach {node members} {N0 {RTERMA RB0A RBR0} N2 {RBR1 RB2A RBR2} N4 {RBR3 RB4A RBR4}} {
     set xs [lmap name $members {column_x [dict get $unit_column $name]}]
-    track $node $track1_y0 $track1_y1 [expr {[tcl::mathfunc::min {*}$xs] - 2.5}] [expr {[tcl::mathfunc::max {*}$xs] + 2.5}]
+    stack {metal2 metal3} [expr {[tcl::mathfunc::min {*}$xs] - 2.5}] $track1_y0 \
+        [expr {[tcl::mathfunc::max {*}$xs] + 2.5}] $track1_y1
 }
 foreach {node member} {N1 RB1A N3 RB3A N5 RB5A} {
     set x [column_x [dict get $unit_column $member]]
     set from [dict get $crossing_x $node]
-    track $node $track2_y0 $track2_y1 [expr {$from - $crossing_half}] [expr {$x + 2.5}]
+    stack {metal2 metal3} [expr {$from - $crossing_half}] $track2_y0 [expr {$x + 2.5}] $track2_y1
     dict set track2_ohm $node [run_ohm {metal2 metal3} [expr {$x - $from}] [expr {$track2_y1 - $track2_y0}]]
 }
 
@@ -522,6 +516,8 @@ for {set index 0} {$index < $cap_count} {incr index} {
     via via6 [expr {$strip_x - $strip_half}] [expr {$cap_y0 + 1.3}] [expr {$strip_x + $strip_half}] [expr {$cap_y1 - 1.3}]
     lappend strips $strip_x
 }
+
+# Join the bottom plates, whose own plates lie under this rectangle, and tie them to VSS
 set cap_x1 [expr {$cap_x0 + ($cap_count - 1) * $cap_pitch + $cap_side + 1.2}]
 rect metal5 $cap_x0 $cap_y0 $cap_x1 $cap_y1
 rect metal5 [expr {$vss_x - 5.0}] $cap_y0 [expr {$vss_x + 5.0}] $vss_y1
@@ -619,7 +615,6 @@ foreach {name layers wide run} $classes {
 set thermometer [lmap leg {0 1 2 3 4 5 6} {dict get $figures leg_t${leg}_ohm}]
 dict set figures leg_t_max_ohm [tcl::mathfunc::max {*}$thermometer]
 dict set figures leg_t_spread_ohm [expr {[tcl::mathfunc::max {*}$thermometer] - [tcl::mathfunc::min {*}$thermometer]}]
-dict set figures area_um2 [expr {$width * $height}]
 set file [open [file join $out runlad_core.figures] w]
 dict for {name value} $figures {
     set line [format "%s = %.4g" $name $value]

@@ -1,0 +1,70 @@
+# Drawn core (`runlad_core`)
+
+The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It now holds the ladder, its dummy ring and the VREFB decoupling capacitor. The switch legs and the DVDD-present detector are not drawn yet. Their row is left free below the array, with its pins, ties and rails in place.
+
+![runlad_core](runlad_core.png)
+
+The ladder's 34 units sit in one row of 2.5 um by 96 um rppd units, every unit vertical and inside its own guard ring. Each 2R leg takes one slot of two neighbouring columns, its upper unit (A) on the left and its lower unit (B) on the right. A slot is 25 um wide, the pitch of the leg row, so every leg's wire drops straight down to its own leg cell. The thermometer legs take the even slots about the centre in the order T0, T1, T2 and so on, alternating right and left, and the binary section fills the slots between them. The six bridges sit in three pairs. A full ring of 96 um dummy units of the same width surrounds the row, with both heads of each dummy tied to its own guard ring.
+
+| Slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Content | TERM | B0 | T6 | RBR0, RBR1 | T4 | B1 | T2 | B2 | T0 | RBR2, RBR3 | T1 | B3 | T3 | B4 | T5 | RBR4, RBR5 | B5 |
+
+Each lower unit's length comes from `xschem/ladder_table.tcl`, which the ladder's schematic writer reads too. After you change a switch's on-resistance there, run `tclsh xschem/ladder_gen.tcl > xschem/ladder.sch`, then `make netlists layout`. Lengths are rounded to 10 nm, so the drawn and simulated units agree exactly.
+
+## Wiring
+
+The upper heads of each slot are joined by a Metal1 and Metal2 strap above the row. Below the row, the A units and bridges run down on Metal1 to two node tracks and to the VLAD bus, all on Metal2 and Metal3. N1, N3 and N5 sit above the row, so each is brought down to track 2 by a crossing between the two units of its bridge pair. The B units stack down to Metal4 and Metal5 and drop 22 um wide over the bottom dummy row to the leg pins. VLAD leaves the bus centre on its own Metal3 sense line, which carries no current, to the right edge.
+
+The script prints the figures of its own geometry, at the process specification's typical sheet and via resistance. The `wiring` command bench in `signoff/runlad_core.toml` holds them as rows, so a narrow strap fails a row instead of the build. The figures below come from `make layout`.
+
+| Figure | Value | Limit |
+|---|---|---|
+| `leg_t_max_ohm`, worst thermometer leg, pin to the VLAD sense point | 1.426 ohm | 2 ohm |
+| `leg_t_spread_ohm`, spread across the thermometer legs | 0.33 ohm | 0.5 ohm |
+| `leg_b5_ohm`, bit 5, pin to N5 | 1.472 ohm | 2 ohm |
+| `bridge_ohm`, N5 through RBR5 and the bus to the sense point | 1.001 ohm | 2 ohm |
+| `vrefb_rail_uv`, 0.2 mA from the VREFB port to the farthest slot | 31.0 uV | 50 uV |
+| `vss_rail_uv`, 0.2 mA from the nearer rail end to the farthest slot | 24.8 uV | 50 uV |
+| `tie_distance_um`, leg slot or N+ area to a substrate tie | 12 um | 20 um |
+| `wide_space_metal1_um` | 0.75 um | 0.22 um |
+| `wide_space_metal2to5_um` | 1.0 um | 0.24 um |
+| `wide10_space_metal_um` | 1.0 um | 0.6 um |
+| `wide_space_topmetal2_um` | 5.0 um | 5.0 um |
+
+The lower bits are printed too (1.28 to 1.66 ohm) but have no limit. Note that the tie distance is taken over the empty leg slots as if they were N+, until the leg cells bring their own.
+
+## Building and checking
+
+| Command | Result |
+|---|---|
+| `make layout` | `build/layout/runlad_core.gds` and the figures |
+| `make layout-picture` | the same, and `doc/runlad_core.png` |
+| `signoff run signoff/runlad_core.toml` | DRC, LVS, extraction, the wiring rows, the DNL row and the planted strap fault |
+| `signoff extract signoff/runlad_core.toml runlad_core` | `build/extracted/runlad_core.spice` |
+
+Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. In the DNL row's deck (`benches/linearity_core.sp`) the extracted core replaces the ladder, while the switch legs, buffers and bias stay schematic.
+
+## Leg row
+
+The leg row lies between a substrate tie stripe below (y = 63.2 to 64.0) and another above the pins (y = 117.6 to 118.4). Vertical tie stripes 0.8 um wide run between them at every slot boundary, x = 12.5 + 25 k. All coordinates are in um from the core's lower left corner.
+
+| Item | Position | Layers |
+|---|---|---|
+| Slot s, leg cell area | centre x = 25 (s + 1), 24.2 um between stripes, y = 64.6 to 110.6 | any below TopMetal2 |
+| Leg pin of slot s | x = centre ± 10, y = 110.6 to 116.6 | Metal1 to Metal5 with vias, labelled on Metal2 |
+| VREFB rail | y = 65.1 to 85.1, full width | TopMetal2 |
+| VSS rail | y = 90.1 to 110.1, full width | TopMetal2 |
+| VSS tap in slot 9 | x = 240 to 260 under the VSS rail, and a Metal5 tab x = 245 to 255 from the capacitor | Metal1 to TopMetal1 |
+| Free slots | 3 (x = 100) and 15 (x = 400) | |
+
+A leg cell meets its pin on Metal2 (or any of Metal1 to Metal5) along the pin's lower edge. It brings its own via stack up to TopMetal2 under each rail, and it keeps its diffusion and Metal1 clear of the tie stripes at its sides. AVDD, DVDD, DVOK and the 13 switch lines are not drawn yet. TopMetal1 is free over the whole row except the tap in slot 9, and so is the area beside the capacitor (x below 105 or above 345, y below 62).
+
+| Port | Layer | Place |
+|---|---|---|
+| VLAD | Metal3 | right edge, y = 220.2 to 222.2 |
+| LEG_T0 to LEG_T6, LEG_B0 to LEG_B5, LEG_TERM | Metal2 | leg pins |
+| VREFB | TopMetal2 | bottom edge, x = 181.1 to 209.1 |
+| VSS | TopMetal2 | both ends of the VSS rail |
+
+The capacitor is four cmim plates of 58 um by 58 um (about 20 pF), each fed by its own 28 um TopMetal2 strip from the VREFB rail. Its bottom plates are joined on Metal5 and tied to VSS through the tap in slot 9.
