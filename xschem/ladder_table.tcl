@@ -8,10 +8,11 @@ set unit_length 96.0
 set ohm_per_um 103.8
 
 # Mean switch on-resistance of each leg at typical, pull-up and pull-down averaged
+# Bits 0 to 4 have four unit switches, the other legs eight; the termination only pulls down
 set switch_ohm {
-    T0 37.9 T1 37.9 T2 37.9 T3 37.9 T4 37.9 T5 37.9 T6 37.9
-    B5 37.9 B4 37.9 B3 37.9 B2 37.9 B1 37.9 B0 37.9
-    TERM 37.9
+    T0 37.8 T1 37.8 T2 37.8 T3 37.8 T4 37.8 T5 37.8 T6 37.8
+    B5 37.8 B4 75.7 B3 75.6 B2 75.6 B1 75.6 B0 75.6
+    TERM 39.1
 }
 
 # Shorten a leg's lower unit by its switch, on the 10 nm grid of the layout
