@@ -19,7 +19,7 @@ First review
      - A start-up figure that compares the bias current with its own settled value passes a beta multiplier stuck at zero current.
      - serious
      - Started means the bias current within 10% of its value at 30 us and VREFB within 1 LSB of VREFIN. A run that never gets there prints no figure.
-     - ``startup`` row at every corner (``benches/startup.sp``). The planted fault ``bias_no_startup`` must fail it. The zero-state start, 1 ms ramp and brown-out runs are listed in ``signoff/pending`` under ``supply_sequences``.
+     - ``startup`` row at every corner (``benches/startup.sp``). The planted fault ``bias_no_startup`` must fail it. The brown-out to 1.0 V for 10 us is the row ``supply_brownout_restart`` (0.28 us at slow) and the 1 ms ramp is ``make supply-ramp`` (doc/supply_sequences.md).
    * - 2
      - A dead or stuck output passes settling, offset and glitch with a zero or negative figure.
      - serious
@@ -29,7 +29,7 @@ First review
      - With AVDD up and DVDD absent, the cross-coupled level shifters keep random states and VOUT can sit anywhere.
      - serious
      - The DVDD-present detector in the AVDD domain forces every leg to pull down below about 0.8 V, and presets each shifter's latch to the pull-down state. RST_N is held low through the DVDD ramp.
-     - Detector and preset are in ``spice/switch_array.spice`` and ``xschem/sw_leg.sch``. The whole-converter supply-order runs (AVDD first, DVDD first, DVDD dip) are not built yet and are listed under ``supply_sequences``.
+     - Detector and preset are in ``spice/switch_array.spice`` and ``xschem/sw_leg.sch``. The whole-converter runs at -40 C with every latch woken high (``supply_avdd_first``, ``supply_dvdd_first``, ``supply_dvdd_dip``, ``supply_brownout``) hold VOUT to code 64's level while DVDD is missing and the loaded code afterwards. ``supply_avdd_ramp`` misses (240.9 LSB while AVDD ramps, an output buffer start-up) and is listed in signoff/pending.
    * - 4
      - At the fast corner the drivers, latches and pull-downs see 3.6 V across the gate, above the 3.3 V rating.
      - serious
@@ -44,7 +44,7 @@ First review
      - The stability list missed the reference buffer's heaviest loads and put the output buffer at code 0, and a wrapped phase passed.
      - serious
      - Reference buffer over 0, 64 ... 448, 511, 235 and 277, output buffer over 64, 65, 128 ... 448 and 511. The bench rejects a missing crossover, less than 60 dB of loop gain, positive feedback at DC and a margin outside 0 to 180 degrees.
-     - ``pm_refbuf`` and ``pm_outbuf`` rows at every corner (``benches/stability.sp``). The planted copy with the output buffer's bias removed is not built yet (``fault_outbuf_unbiased``).
+     - ``pm_refbuf`` and ``pm_outbuf`` rows at every corner (``benches/stability.sp``). The planted fault ``outbuf_unbiased`` (output buffer's bias removed) must fail ``pm_outbuf``.
    * - 7
      - The supply code set missed the ladder current's true peak at codes 235 and 277, and a negative or dead current passed.
      - moderate
@@ -54,7 +54,7 @@ First review
      - Capacitance-only extraction hides wire resistance in the legs and rails.
      - serious
      - Layout rules on leg and rail resistance, printed by the layout script.
-     - Layout is not built yet (``layout``).
+     - The ``wiring`` command bench of signoff/runlad_core.toml holds each leg's, the bridge's and the rails' drawn resistance (thermometer legs 1.09 to 1.43 ohm, bridge 1.00 ohm, rails 31 and 25 uV at 0.2 mA, from ``make layout``). The planted fault ``core_narrow_strap`` fails ``leg_wiring``. The linearity run with these resistances added is not run yet (``layout_wiring_estimate``).
    * - 9
      - The output buffer's bottom end at fast and 125 C, where its output device reaches triode and its input pair leaves saturation.
      - serious
@@ -69,7 +69,7 @@ First review
      - The drawn core has no locked limits of its own for its kind analog configuration.
      - serious
      - A limits file for the core, locked before layout.
-     - The locked ``runlad_core.limits.toml`` is copied into ``signoff/``. Its configuration comes with the drawn core, which is not built yet (``layout``).
+     - The locked ``runlad_core.limits.toml`` is copied into ``signoff/``. signoff/runlad_core.toml, of kind analog, includes it, and the lock check compares it. Its dnl row waits for the drawn legs (``runlad_core:spec:dnl`` in signoff/pending).
    * - 12
      - The model takes an offset per corner, but only typical measured one.
      - moderate
@@ -107,12 +107,12 @@ Second review
      - At slow and -40 C the detector releases the legs at 0.8 V of DVDD, before any level shifter can overturn a latch that woke in the wrong state, so VOUT can sit at any code for some 140 us.
      - serious
      - The detector presets each shifter's latch to the pull-down state, not only its driver, so a released leg stays down until its shifter flips it.
-     - Preset in ``xschem/sw_leg.sch``. The ``leg_wake`` row (``benches/wake.sp``) ramps DVDD in 1 ms with every latch woken in the pull-up state and holds VLAD to code 64's level at every corner, and the planted fault ``sw_leg_no_preset`` must fail it. The whole-converter supply-sequence runs are not built yet (``supply_sequences``).
+     - Preset in ``xschem/sw_leg.sch``. The ``leg_wake`` row (``benches/wake.sp``) ramps DVDD in 1 ms with every latch woken in the pull-up state and holds VLAD to code 64's level at every corner, and the planted fault ``sw_leg_no_preset`` must fail it. The whole-converter supply sequences are rows of their own (first review, finding 3).
    * - 2
      - Wire resistance in the ladder's N5-to-VLAD bridge is in no rule or estimate, and 90 ohm of it gives 0.29 LSB of DNL.
      - serious
-     - The layout rules will limit the bridge and VLAD wiring to 2 ohm, vias included, add it to the linearity estimate, and the layout script will fail above any wiring limit.
-     - Layout is not built yet (``layout_bridge_wiring``).
+     - The layout rules limit the bridge and VLAD wiring to 2 ohm, vias included, and the layout script prints it for a row to hold.
+     - The ``bridge_wiring`` row of the ``wiring`` bench (1.00 ohm against 2 ohm). The script only prints, and the rows fail, so a slip does not stop the build.
 
 Review after the first build
 ----------------------------
@@ -130,12 +130,12 @@ Review after the first build
      - At the midscale change VREFB, with about 0.25 pF on it, falls from 1.200 V to 0.83 V and stays 10 to 17 mV off for about 200 ns, because the reference buffer slews.
      - serious
      - A decoupling capacitor on VREFB in the core, with the reference buffer compensated for it and kept low in output impedance at high frequency.
-     - Not built yet (``refbuf_decoupling``).
+     - 25 pF of cmim on VREFB in the switch array, refbuf recompensated (crossover 7 to 9 MHz). ``pm_refbuf`` at every corner with the capacitor at every load code (66.8 to 74.3 degrees, signoff sim). The glitch bench prints VREFB's peak, 14.4 LSB at tt against 127 before (design notes refbuf_decoupling and sw_leg_opposite_skew).
    * - 17
      - The six falling bit legs reach 0 V about 2 ns before the rising thermometer leg starts, and the skew row compares legs switching the same way only.
      - serious
      - Rising and falling leg ends cross VREFB/2 within 0.2 ns on one CLK edge.
-     - Not built yet (``leg_skew_opposite``).
+     - Mirrored leg driver and the row ``leg_skew_opposite`` of the switch-leg bench at every corner, with the bits switched opposite to the thermometer legs. It reads 0.139 and 0.182 ns at tt and slow and misses at fast with 0.233 ns, listed in signoff/pending (design note sw_leg_opposite_skew).
    * - 18
      - The 63 linearity runs, each a DC sweep of 512 codes, made CI take 3014 s.
      - serious
@@ -145,12 +145,12 @@ Review after the first build
      - The switch leg and both buffers were typed out by Python writers, not drawn.
      - moderate
      - Only the ladder keeps a writer, and the other cells are drawn in xschem.
-     - Not done yet (``cells_drawn``).
+     - ``sw_leg``, ``sw_unit``, ``refbuf`` and ``outbuf`` are edited in xschem and their writers are gone. The generated-files test covers the ladder and the code sweep only.
    * - 20
      - A VREFB row of 1 LSB at every instant can't be met, since the rising legs charge the ladder's own capacitance.
      - serious
      - No instantaneous VREFB row. The glitch bench prints VREFB's peak and lobe area as diagnostics.
-     - Not built yet (``glitch_diagnostics``).
+     - The glitch bench prints ``vrefb_peak_lsb`` and ``vrefb_area_pvs`` at every corner, and the measurement's tests ``vrefb-*`` cover them.
    * - 21
      - Superposition of single legs misses the pull-up against pull-down difference, and a latch left half-way moves a low bit's weight unseen.
      - serious
@@ -160,14 +160,14 @@ Review after the first build
      - The glitch budget left out the ladder's RC and counted the converter's latency against a reference launched at the CLK edge.
      - moderate
      - Both terms in the budget, and the reference launched when the legs switch.
-     - Not built yet (``glitch_diagnostics``).
+     - The reference step is launched as the switching legs cross VREFB/2 and the delay is printed (``leg_delay_ns``). The measurement tests ``glitch-delayed-clean`` and ``glitch-launched-at-clock`` hold it.
    * - 23
      - A skew row of 0.2 ns allows 30 pV s at midscale, six times the stretch row.
      - moderate
      - The row stands, and the glitch analysis shows what the stretch row would need.
-     - Not built yet (``leg_skew_opposite``, ``glitch_stretch``).
+     - ``leg_skew`` and ``leg_skew_opposite`` rows. The glitch analysis is in design note sw_leg_opposite_skew, and the stretch row stays listed (``glitch_stretch``).
    * - 24
      - A layout script that stops above a wiring limit turns the planted layout fault into a failed build that no row catches.
      - moderate
      - The script prints its wire resistances, tie distance and wide-line spacing, and a command bench holds them as rows.
-     - Not built yet (``layout``).
+     - The ``wiring`` command bench of signoff/runlad_core.toml holds the script's printed figures. The planted fault ``core_narrow_strap`` (a strap drawn 0.6 um instead of 6 um) fails ``leg_wiring``.

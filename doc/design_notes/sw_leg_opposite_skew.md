@@ -1,0 +1,44 @@
+# Switch leg: rising against falling legs
+
+## Failure
+
+The first build's leg released the pull-down on the fast falling edge of the level shifter's latch and turned the pull-up on only after the slow rising edge, which comes through the weak 0.3 um by 2 um load. At the midscale change the six falling bit legs therefore crossed VREFB/2 about 2 ns before the rising thermometer leg, and VLAD sat some 37 mV low meanwhile. The skew row compared legs switching the same way only, so it passed.
+
+## Fix
+
+The driver is now a mirror of itself. The up request is a NAND of SHIFT and GATE_DOWN_B, the down request a NAND of SHIFT_B and GATE_UP_B, and each gate is driven by an inverter from its request. On either edge the old switch is released from the latch node that falls fast, and the new one waits for the node that rises, so both directions see the same number and kind of stages. A small boost (M32 to M35) speeds the latch's rising node once the opposite node has fallen. It is cut off by the new gate, so the input branch never fights it. MOS capacitors M38 and M39 hold the boost's middle nodes below AVDD + 50 mV when SHIFT's rise couples into them. The DVDD-present detector still acts through the latch presets (M11, M12), and the leg_wake row reads 64.03 LSB at slow (signoff sim, schematic).
+
+The switches left the leg cell. Each leg has eight unit switches (`sw_unit`, one eighth of the old switch). Bits 0 to 4 use four real units and four dummy units whose LEG and VREFB are on VSS, so every driver sees the same gate load and the dummies put no charge into VREFB or the ladder. The switch-leg bench now switches the bits opposite to the thermometer legs and prints `skew_opposite_ns`, held by the row `leg_skew_opposite`.
+
+## Floor of the bit switches
+
+A leg of n units crosses later than an eight-unit leg on the same gate ramp, because its leg node keeps about 34 fF of ladder and wire whatever n is. In a scratch sweep at tt, one-unit legs crossed 0.14 ns after bit 5, two-unit legs 0.12 ns and four-unit legs 0.07 ns. Only the four-unit floor leaves room in the 0.2 ns row, so bits 0 to 4 carry four units and bit 5 eight.
+
+## Leg lengths
+
+Each leg's lower unit is shortened by its own switch's mean on-resistance at typical (pull-up and pull-down averaged, switch-leg bench at tt), divided by the rppd slope of 103.8 ohm per um for a 2.5 um body, and rounded to 10 nm. The table is xschem/ladder_table.tcl, read by the ladder's writer and by the layout script.
+
+| Leg | Units | Pull-up (ohm) | Pull-down (ohm) | Mean (ohm) | Lower unit (um) |
+|---|---|---|---|---|---|
+| T0 to T6, B5 | 8 | 36.6 | 39.1 | 37.8 | 95.64 |
+| B0 to B4 | 4 | 73.1 | 78.2 | 75.6 | 95.27 |
+| TERM | 8, pull-down only | | 39.1 | 39.1 | 95.62 |
+
+## Attempts on the opposite-edge skew
+
+All runs are the switch-leg bench on the schematic (`signoff sim signoff/runlad.toml switch_leg --corner C`), or scratch copies of its deck for the sweeps.
+
+| Attempt | Opposite skew tt / slow / fast (ns) | Overshoot tt / slow / fast (mV) | Outcome |
+|---|---|---|---|
+| First build, release on the fast edge | about 2 (glitch waveform) | met | no row |
+| Down request from SHIFT_B, old driver | 0.43 at tt, dead time 2.5 ns | | the slow latch edge sets the dead time |
+| Same with the boost and stronger drivers | 0.09 / 0.30 / 0.22 | 49 / 53 / 50 | rise path slows more than the fall path at slow |
+| Mirrored driver, boost without capacitors | 0.11 / 0.14 / 0.18 (sweep) | up to 150 at slow on the boost nodes | boost nodes float |
+| Mirrored driver, 4 um boost capacitors | 0.108 / broken / 0.180 | 38 / / 35 | at slow the falling bit 5 leg bounces through VREFB/2 three times |
+| Mirrored driver, 3 um boost capacitors (kept) | 0.139 / 0.182 / 0.233 | 55 / 65 / 47 | two rows missed, listed |
+
+The kept sizing misses `leg_skew_opposite` at fast and `leg_overshoot` at tt and slow, both by a small margin, and both stay in signoff/pending. The overshoot is on UP_B. The remaining skew is the four-unit legs' lag plus a drift of about 0.1 ns between the rise and fall paths over corners, since the pull-up needs GATE_UP about VREFB/2 higher than the pull-down needs GATE_DOWN.
+
+## Glitch after the change
+
+With this leg, the 25 pF VREFB capacitor and the recompensated reference buffer, the midscale glitch reads 262.6 pV s at tt against 720.8 pV s for the first build (glitch bench, schematic, reference launched when the legs switch). VREFB peaks at 14.4 LSB with a 382 pV s lobe, against 127 LSB and 1222 pV s before the capacitor. What is left is the VREFB lobe (the legs' charge and the 39 uA midscale load step against the buffer's output impedance at tens of MHz), the ladder's own RC between the bit legs and the thermometer leg, and the remaining leg timing. The 5 pV s stretch row would need legs within about 20 ps, each bit advanced by its ladder delay, and a few ohms of reference impedance up to 50 MHz.
