@@ -45,7 +45,7 @@ The process rates the thick-oxide gate to 3.3 V at 0.6 um (NMOS) and 0.5 um (PMO
 Gate drive
 ~~~~~~~~~~
 
-The decoder runs at DVDD and the switch gates must swing to AVDD, so each leg has its own level shifter. An HV NMOS has only about 0.24 V of overdrive at DVDD 1.08 V and -40 C, so the shifter's input devices are sg13_lv NMOS under sg13_hv cascodes whose gates sit at DVDD. A break-before-make driver makes sure that the pull-down and the pull-up are never on together. The pull-up is a transmission gate to VREFB, whose PMOS sits in an n-well tied to VREFB, so it has no body effect. A DVDD-present detector in the AVDD domain holds every leg down, and presets every shifter's latch to the pull-down state, while DVDD is below about 0.8 V.
+The decoder runs at DVDD and the switch gates must swing to AVDD, so each leg has its own level shifter. An HV NMOS has only about 0.24 V of overdrive at DVDD 1.08 V and -40 C, so the shifter's input devices are sg13_lv NMOS under sg13_hv cascodes whose gates sit at DVDD. A break-before-make driver makes sure that the pull-down and the pull-up are never on together. Its up and down halves mirror each other, so a rising and a falling leg on one edge take the same path and cross VREFB/2 close together (design note sw_leg_opposite_skew). The switches are eight unit cells (``sw_unit``) beside each driver. The pull-up is a transmission gate to VREFB, whose PMOS sits in an n-well tied to VREFB, so it has no body effect. A DVDD-present detector in the AVDD domain holds every leg down, and presets every shifter's latch to the pull-down state, while DVDD is below about 0.8 V.
 
 Ladder by reciprocity
 ---------------------
@@ -67,38 +67,49 @@ By superposition, VLAD = VREFB (64 J + B) / 512, where J is the number of thermo
 Legs shortened by the switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The weights hold only if every leg, switch included, is exactly 2R, while the bridges, which have no switch, are exactly R. Each leg's lower unit is therefore shortened by its switch's on-resistance, taken as the mean of the pull-up and the pull-down at typical. The switch-leg bench gives that mean, and ``xschem/ladder_gen.tcl`` turns it into a length with the unit's body slope of 103.8 ohm per um at typical. Every leg uses the same ``sw_leg``, so every leg, the termination included, is shortened by the same length. At typical the switch-leg bench gives 36.6 ohm up and 39.1 ohm down (``signoff sim signoff/runlad.toml switch_leg --corner tt``, schematic), a mean of 37.9 ohm, so each lower unit is 0.365 um shorter than the upper one. The termination sees only its pull-down, 1.2 ohm above the mean, which is 0.006% of a leg.
+The weights hold only if every leg, switch included, is exactly 2R, while the bridges, which have no switch, are exactly R. Each leg's lower unit is therefore shortened by its own switch's on-resistance, taken as the mean of the pull-up and the pull-down at typical. The switch-leg bench prints that mean for every leg, and ``xschem/ladder_table.tcl`` turns it into a length with the unit's body slope of 103.8 ohm per um at typical, rounded to the layout's 10 nm grid. The thermometer legs, bit 5 and the termination have eight unit switches, bits 0 to 4 four (design note sw_leg_opposite_skew gives the reason for the floor), so the legs are unequal. The figures come from ``signoff sim signoff/runlad.toml switch_leg --corner tt`` on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Element
      - Count
+     - Switch, mean at typical
      - Upper unit
      - Lower unit
      - Weight
    * - thermometer leg T0 to T6
      - 7
+     - 8 units, 37.8 ohm
      - 96.000 um
-     - 95.635 um
+     - 95.640 um
      - 64/512 each
-   * - bit leg B5 to B0
-     - 6
+   * - bit leg B5
+     - 1
+     - 8 units, 37.8 ohm
      - 96.000 um
-     - 95.635 um
-     - 32/512 down to 1/512
+     - 95.640 um
+     - 32/512
+   * - bit legs B4 to B0
+     - 5
+     - 4 units, 75.6 ohm
+     - 96.000 um
+     - 95.270 um
+     - 16/512 down to 1/512
    * - termination leg
      - 1
+     - 8 units, pull-down only, 39.1 ohm
      - 96.000 um
-     - 95.635 um
+     - 95.620 um
      - none (completes 2R)
    * - bridge, N0 to N5 and N5 to VLAD
      - 6
+     - none
      - 96.000 um
      - none
      - none
 
-The plan let the lower bits' switches shrink with their weight. This first cut keeps one switch size for every leg, because a single ``sw_leg`` cell serves all fourteen legs and the shortening then stays the same everywhere. The cost is switch area and gate charge in the six bit legs, which the glitch row will show.
+Halving the lower bits' switch doubles their switch resistance and its drift over corners, but each bit's error scales with its weight, so bits 0 to 4 together move the output by less than bit 5 alone. The gate charge that the bit legs put into the ladder and VREFB halves, because their dummy units have LEG and VREFB on VSS.
 
 What the shortening cannot correct
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

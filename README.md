@@ -12,9 +12,9 @@ The converter is a segmented R-2R ladder: the three MSBs drive seven equal therm
    +----+-----+                    +-----------+     |
         |                                            |
    +----v------------------------------------------v-+
-   | switch_array: 14 x sw_leg (level shifter,        |
-   | break-before-make driver, switch pair) and the   |
-   | DVDD-present detector                            |
+   | switch_array: 14 x sw_leg (level shifter and     |
+   | break-before-make driver) with 8 x sw_unit each, |
+   | DVDD-present detector, 25 pF VREFB decoupling    |
    +----+---------------------------------------------+
         | 14 leg ends
    +----v-----+  VLAD   +-----------+
@@ -100,15 +100,16 @@ To work on one bench at one corner, run for example `signoff sim signoff/runlad.
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | leaf schematics and symbols (`ladder`, `sw_leg`, `refbuf`, `outbuf`, `bias`), the writers of the regular ones, and `xschemrc` |
-| `spice/` | `switch_array.spice` and the top level `runlad.spice`, written by hand |
+| `xschem/` | leaf schematics and symbols (`ladder`, `sw_leg`, `sw_unit`, `refbuf`, `outbuf`, `bias`), the ladder's writer with its unit table (`ladder_gen.tcl`, `ladder_table.tcl`), and `xschemrc` |
+| `spice/` | `switch_array.spice`, the top level `runlad.spice` and the drawn core's LVS netlist `runlad_core.spice`, written by hand |
+| `layout/` | the Magic script of the drawn core `runlad_core` and its helpers (`make layout`, doc/core_layout.md) |
 | `rtl/` | the decoder in SystemVerilog |
 | `flow/` | the decoder's mapping onto the sg13g2 standard cells (`make decoder-netlist`) |
 | `meas/` | the Tcl measurement of DNL, INL, settling time and glitch impulse |
 | `benches/` | ngspice decks, one for each bench that the limits name, the switch-leg and wake benches, the full linearity sweep (`linearity_sweep.sp`), the DC code sweep (`code_sweep.spice` and `code_sweep_loops.spice`, written by `code_sweep_gen.tcl`), and the linearity benches' shared parts (`segment_weights.inc`, `measured_points.inc`) |
 | `signoff/` | the configuration, the copy of the locked limits and `pending` |
 | `tests/` | the measurement's tests, their generated cases in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design note, design review and the notes on design failures |
+| `doc/` | design note, design review, the drawn core's guide, the supply sequences and the notes on design failures |
 
 ## Measurement
 
@@ -119,11 +120,11 @@ tclsh meas/runlad_meas.tcl weights RECORD -vref 1.2          # 56 segment weight
 tclsh meas/runlad_meas.tcl compare SWEEP WEIGHTS -vref 1.2   # every code against the weights: dnl_lsb, inl_lsb, dnl_diff_lsb, inl_diff_lsb, iref_missed_ua
 tclsh meas/runlad_meas.tcl linearity RECORD -vref 1.2        # every code (code, VLAD): dnl_lsb, inl_lsb
 tclsh meas/runlad_meas.tcl settling RECORD -vref 1.2         # time, VOUT, CLK: settle_us
-tclsh meas/runlad_meas.tcl glitch RECORD -vref 1.2           # time, VOUT, reference VOUT, CLK: impulse_pvs
+tclsh meas/runlad_meas.tcl glitch RECORD -vref 1.2           # time, VOUT, reference, CLK, VREFB, VREFIN, ideal step, LEG_T3, LEG_B0..5: impulse_pvs, vrefb_peak_lsb, vrefb_area_pvs, leg_delay_ns
 ```
 
 It exits non-zero with a message on a missing, truncated, garbled, flat or dead record, or on a value that is not a finite number, and never prints a figure for one. DNL and INL use the endpoint fit over codes 16 to 511.
 
 The linearity bench simulates 56 operating points: each thermometer segment's base code 64 J and each of the six bits alone on it. `weights` takes each bit's weight in each segment as its step above the base and builds V(k) for all 512 codes by superposition within the segment, so its DNL and INL are built from simulated segment weights. `compare` reads the full sweep of the `linearity_sweep` bench beside the weights taken in the same run, fits both curves at their end points, and prints the largest difference of DNL(k) and of INL(k) over the codes. It also prints how far the largest VREFB current of the sweep lies above the largest at the supply bench's codes 64 J + B (B in 0, 21, 31, 32, 43 and 63), which is zero when the peak is one of them.
 
-Settling runs from the last rising CLK edge to the last time VOUT lies more than 1.17 mV from its value 5 us later, which must be the loaded code's level within 2 LSB. The glitch impulse is the larger lobe of VOUT minus a reference buffer's clean 1 LSB step, at each CLK edge where the reference steps.
+Settling runs from the last rising CLK edge to the last time VOUT lies more than 1.17 mV from its value 5 us later, which must be the loaded code's level within 2 LSB. The glitch impulse is the larger lobe of VOUT minus a reference buffer's clean 1 LSB step, which the bench launches as the switching legs cross VREFB/2, so the converter's latency is not counted.
