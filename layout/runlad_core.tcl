@@ -19,8 +19,8 @@ set column [expr {$leg_pitch / 2.0}]
 set slot_height 46.0
 set rail_width 20.0
 set tie_width 0.8
-set cap_side 58.0
-set cap_count 4
+set cap_side 75.0
+set cap_count 3
 set drop_half 11.0
 set pin_half 10.0
 set crossing_half 10.0
@@ -524,7 +524,7 @@ rect metal5 [expr {$vss_x - 5.0}] $cap_y0 [expr {$vss_x + 5.0}] $vss_y1
 if {$vss_x + 5.0 > $cap_x1} {
     error "the VSS tab at x = $vss_x misses the capacitor"
 }
-set feed_x [lindex $strips [expr {$cap_count / 2 - 1}]]
+set feed_x [lindex $strips [expr {($cap_count - 1) / 2}]]
 port_label VREFB metal7 [expr {$feed_x - $strip_half}] $cap_y0 [expr {$feed_x + $strip_half}] [expr {$cap_y0 + 2.0}]
 
 # Give the rails' drop at 0.2 mA to the farthest leg slot

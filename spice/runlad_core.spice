@@ -8,9 +8,8 @@ Xladder VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_
 + VSS ladder
 
 * VREFB decoupling below the leg row
-XCDEC0 VREFB VSS cap_cmim w=58u l=58u ; four plates of 5.1 pF, about 20 pF on VREFB
-XCDEC1 VREFB VSS cap_cmim w=58u l=58u ; four plates of 5.1 pF, about 20 pF on VREFB
-XCDEC2 VREFB VSS cap_cmim w=58u l=58u ; four plates of 5.1 pF, about 20 pF on VREFB
-XCDEC3 VREFB VSS cap_cmim w=58u l=58u ; four plates of 5.1 pF, about 20 pF on VREFB
+XCDEC0 VREFB VSS cap_cmim w=75u l=75u ; three plates of the kit's largest MIM device, 25 pF on VREFB
+XCDEC1 VREFB VSS cap_cmim w=75u l=75u
+XCDEC2 VREFB VSS cap_cmim w=75u l=75u
 
 .ends runlad_core
