@@ -2,8 +2,9 @@
 # Runlad core drawing
 #
 # Usage: layout/draw.sh OUTPUT_DIR [PICTURE]
-# Draws the core with Magic, prints its wiring figures and writes
-# OUTPUT_DIR/runlad_core.gds with the EXTBlock layer Magic leaves out.
+# Draws the unit switch and the core with Magic, prints the core's wiring
+# figures and writes OUTPUT_DIR/runlad_core.gds with the EXTBlock layer
+# Magic leaves out, and OUTPUT_DIR/sw_unit.gds.
 set -eu
 
 out=${1:?usage: layout/draw.sh OUTPUT_DIR [PICTURE]}
@@ -12,7 +13,18 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 python=${PYTHON_EXE:-python3}
 mkdir -p "$out"
-rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds"
+rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" "$out/sw_unit.gds"
+
+# Draw the unit switch, checked as a cell of its own until the legs place it
+echo "draw.sh: drawing sw_unit with Magic (log in $out/sw_unit.log)"
+if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
+        -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
+        "$root/layout/sw_unit.tcl" </dev/null >sw_unit.log 2>&1); then
+    grep "^sw_unit" "$out/sw_unit.log" >&2 || true
+    echo "draw.sh: Magic failed on layout/sw_unit.tcl" >&2
+    exit 1
+fi
+test -s "$out/sw_unit.gds" || { echo "draw.sh: Magic wrote no GDS for sw_unit" >&2; exit 1; }
 
 # Draw in Magic, from the output folder so that its scratch files land there
 echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"

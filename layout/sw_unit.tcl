@@ -1,0 +1,172 @@
+# Runlad unit switch layout
+
+if {[catch {
+
+# Find the output folder
+set root [file normalize [file join [file dirname [info script]] ..]]
+if {[info exists env(RUNLAD_LAYOUT_DIR)]} {
+    set out [file normalize $env(RUNLAD_LAYOUT_DIR)]
+} else {
+    set out [file join $root build layout]
+}
+file mkdir $out
+puts "sw_unit: drawing into $out"
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc at {x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+}
+
+# Paint one layer
+proc rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Put a port label on a drawn shape
+set port_index 0
+proc port_label {name layer x1 y1 x2 y2} {
+    global port_index
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make [incr port_index]
+    select clear
+}
+
+# Place a device centred on a point
+proc device {kind name x y args} {
+    at $x $y $x $y
+    magic::gencell sg13g2::$kind $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [grid [expr {$x - ($x2 - $x1) / 2.0}]] [grid [expr {$y - ($y2 - $y1) / 2.0}]]
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    puts [format "sw_unit: %s %s at %.2f %.2f to %.2f %.2f" $kind $name $x1 $y1 $x2 $y2]
+}
+
+drc off
+snap internal
+units microns
+load sw_unit
+
+# Place the pull-down, the NMOS pull-up of two fingers and the PMOS pull-up in its ring
+set down_x 0.0
+set up_x 4.0
+set pmos_x 8.5
+set unit_pitch 8.0
+device sg13_hv_nmos MDN $down_x 0 w 6 l 0.6 nf 1 botc 0 viagate 0
+device sg13_hv_nmos MUN $up_x 0 w 5.5 l 0.6 nf 2 botc 0 viagate 0
+device sg13_hv_pmos MUP $pmos_x 0 w 1.25 l 0.5 nf 1 guard 1
+
+# Paint a stack of metals over one rectangle with the vias between them
+proc stack {layers x1 y1 x2 y2} {
+    set previous ""
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+        if {$previous ne ""} {
+            set via [dict get {metal1 via1 metal2 via2 metal3 via3} $previous]
+            rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+        }
+        set previous $layer
+    }
+}
+
+# Tie the substrate beside the pull-down and join it to the pull-down's source
+set half_pitch [expr {$unit_pitch / 2.0}]
+set tie_x1 [expr {$down_x + 1.35}]
+set tie_x2 [expr {$down_x + 1.95}]
+rect psubdiff $tie_x1 -$half_pitch $tie_x2 $half_pitch
+rect psc [expr {$tie_x1 + 0.08}] -3.7 [expr {$tie_x2 - 0.08}] 3.7
+rect metal1 $tie_x1 -$half_pitch $tie_x2 $half_pitch
+rect metal1 [expr {$down_x + 0.34}] 1.6 $tie_x1 2.1
+
+# Tie the PMOS ring to its source, both on VREFB
+rect metal1 [expr {$pmos_x + 0.34}] -0.3 [expr {$pmos_x + 1.03}] 0.3
+
+# Run LEG and VREFB on metal3 across the drain and source strips
+set leg_band {0.12 0.47}
+set vrefb_band {-0.47 -0.12}
+rect metal3 [expr {$down_x - 0.64}] {*}[lindex $leg_band 0] [expr {$pmos_x - 0.29}] [lindex $leg_band 1]
+rect metal3 [expr {$up_x - 0.1}] [lindex $vrefb_band 0] [expr {$pmos_x + 0.54}] [lindex $vrefb_band 1]
+foreach {x band} [list \
+        [expr {$down_x - 0.49}] $leg_band \
+        [expr {$up_x - 0.98}] $leg_band \
+        [expr {$up_x + 0.98}] $leg_band \
+        [expr {$pmos_x - 0.44}] $leg_band \
+        $up_x $vrefb_band \
+        [expr {$pmos_x + 0.44}] $vrefb_band] {
+    rect metal2 [expr {$x - 0.1}] [lindex $band 0] [expr {$x + 0.1}] [lindex $band 1]
+    rect via2 [expr {$x - 0.1}] [lindex $band 0] [expr {$x + 0.1}] [lindex $band 1]
+}
+
+# Bring the gates up to metal4 above the devices
+rect metal1 [expr {$up_x - 0.73}] 2.865 [expr {$up_x + 0.73}] 3.075
+rect metal1 [expr {$up_x - 0.3}] 2.865 [expr {$up_x + 0.3}] 4.2
+stack {metal1 metal2 metal3 metal4} [expr {$up_x - 0.3}] 3.6 [expr {$up_x + 0.3}] 4.2
+rect metal1 [expr {$down_x - 0.3}] 3.1 [expr {$down_x + 0.3}] 4.2
+stack {metal1 metal2 metal3 metal4} [expr {$down_x - 0.3}] 3.6 [expr {$down_x + 0.3}] 4.2
+rect metal2 [expr {$pmos_x - 0.14}] -1.5 [expr {$pmos_x + 0.14}] -0.7
+rect metal2 [expr {$pmos_x - 0.14}] 0.7 [expr {$pmos_x + 0.14}] 2.6
+stack {metal2 metal3 metal4} [expr {$pmos_x - 0.3}] 2.0 [expr {$pmos_x + 0.3}] 2.6
+
+# Run every net but VSS on its own metal4 line through the unit, so that stacked units join
+set lines [list \
+    GATE_DOWN $down_x \
+    LEG [expr {$down_x + 1.3}] \
+    GATE_UP $up_x \
+    VREFB [expr {$up_x + 2.3}] \
+    GATE_UP_B $pmos_x]
+foreach {net x} $lines {
+    rect metal4 [expr {$x - 0.3}] -$half_pitch [expr {$x + 0.3}] $half_pitch
+    dict set line_x $net $x
+}
+rect via3 [expr {[dict get $line_x LEG] - 0.3}] {*}[lindex $leg_band 0] [expr {[dict get $line_x LEG] + 0.3}] [lindex $leg_band 1]
+rect via3 [expr {[dict get $line_x VREFB] - 0.3}] [lindex $vrefb_band 0] [expr {[dict get $line_x VREFB] + 0.3}] [lindex $vrefb_band 1]
+
+# Label the ports
+foreach {net x} $lines {
+    port_label $net metal4 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 1.0
+}
+port_label VSS metal1 $tie_x1 -2.5 $tie_x2 -1.5
+
+# Stack eight units into the switch of one leg
+puts "sw_unit: stacking eight units into leg_switch_8"
+select top cell
+lassign [box values] unit_x1 unit_y1
+select clear
+load leg_switch_8
+for {set index 0} {$index < 8} {incr index} {
+    box values $unit_x1 [grid [expr {$unit_y1 + $index * $unit_pitch}]] $unit_x1 [grid [expr {$unit_y1 + $index * $unit_pitch}]]
+    getcell sw_unit
+}
+set top [expr {7.5 * $unit_pitch}]
+foreach {net x} $lines {
+    rect metal4 [expr {$x - 0.3}] [expr {$top - 1.0}] [expr {$x + 0.3}] $top
+    port_label $net metal4 [expr {$x - 0.3}] [expr {$top - 1.0}] [expr {$x + 0.3}] $top
+}
+rect metal1 $tie_x1 -$half_pitch $tie_x2 [expr {1.0 - $half_pitch}]
+port_label VSS metal1 $tie_x1 -$half_pitch $tie_x2 [expr {1.0 - $half_pitch}]
+puts "sw_unit: writing [file join $out leg_switch_8.gds]"
+select top cell
+gds write [file join $out leg_switch_8.gds]
+load sw_unit
+
+# Write the GDS
+puts "sw_unit: writing [file join $out sw_unit.gds]"
+select top cell
+gds write [file join $out sw_unit.gds]
+
+} message]} {
+    puts stderr "sw_unit: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
