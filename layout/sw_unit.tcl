@@ -72,7 +72,7 @@ proc stack {layers x1 y1 x2 y2} {
     foreach layer $layers {
         rect $layer $x1 $y1 $x2 $y2
         if {$previous ne ""} {
-            set via [dict get {metal1 via1 metal2 via2 metal3 via3} $previous]
+            set via [dict get {metal1 via1 metal2 via2 metal3 via3 metal4 via4} $previous]
             rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
         }
         set previous $layer
@@ -117,7 +117,7 @@ rect metal2 [expr {$pmos_x - 0.14}] -1.5 [expr {$pmos_x + 0.14}] -0.7
 rect metal2 [expr {$pmos_x - 0.14}] 0.7 [expr {$pmos_x + 0.14}] 2.6
 stack {metal2 metal3 metal4} [expr {$pmos_x - 0.3}] 2.0 [expr {$pmos_x + 0.3}] 2.6
 
-# Run every net but VSS on its own metal4 line through the unit, so that stacked units join
+# Run the gates on metal4 lines through the unit, so that stacked units join
 set lines [list \
     GATE_DOWN $down_x \
     LEG [expr {$down_x + 1.3}] \
@@ -125,38 +125,75 @@ set lines [list \
     VREFB [expr {$up_x + 2.3}] \
     GATE_UP_B $pmos_x]
 foreach {net x} $lines {
-    rect metal4 [expr {$x - 0.3}] -$half_pitch [expr {$x + 0.3}] $half_pitch
     dict set line_x $net $x
+    if {$net in {LEG VREFB}} continue
+    rect metal4 [expr {$x - 0.3}] -$half_pitch [expr {$x + 0.3}] $half_pitch
 }
-rect via3 [expr {[dict get $line_x LEG] - 0.3}] {*}[lindex $leg_band 0] [expr {[dict get $line_x LEG] + 0.3}] [lindex $leg_band 1]
-rect via3 [expr {[dict get $line_x VREFB] - 0.3}] [lindex $vrefb_band 0] [expr {[dict get $line_x VREFB] + 0.3}] [lindex $vrefb_band 1]
+
+# Land LEG and VREFB on metal4 pads, which the switch cells join
+foreach {net band} [list LEG $leg_band VREFB $vrefb_band] {
+    set x [dict get $line_x $net]
+    rect metal4 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 1.0
+    rect via3 [expr {$x - 0.3}] [lindex $band 0] [expr {$x + 0.3}] [lindex $band 1]
+}
 
 # Label the ports
 foreach {net x} $lines {
     port_label $net metal4 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 1.0
 }
 port_label VSS metal1 $tie_x1 -2.5 $tie_x2 -1.5
-
-# Stack eight units into the switch of one leg
-puts "sw_unit: stacking eight units into leg_switch_8"
 select top cell
 lassign [box values] unit_x1 unit_y1
 select clear
-load leg_switch_8
-for {set index 0} {$index < 8} {incr index} {
-    box values $unit_x1 [grid [expr {$unit_y1 + $index * $unit_pitch}]] $unit_x1 [grid [expr {$unit_y1 + $index * $unit_pitch}]]
-    getcell sw_unit
+
+# Stack eight units into a leg's switch, the upper four real or dummy
+proc leg_switch {name dummies} {
+    global unit_x1 unit_y1 unit_pitch half_pitch lines line_x tie_x1 tie_x2
+    puts "sw_unit: stacking eight units into $name"
+    load $name
+    for {set index 0} {$index < 8} {incr index} {
+        set y [grid [expr {$unit_y1 + $index * $unit_pitch}]]
+        box values $unit_x1 $y $unit_x1 $y
+        getcell sw_unit
+    }
+    set top [expr {7.5 * $unit_pitch}]
+    set split [expr {$dummies ? 3.5 * $unit_pitch : $top}]
+    foreach net {LEG VREFB} {
+        set x [dict get $line_x $net]
+        rect metal4 [expr {$x - 0.3}] -$half_pitch [expr {$x + 0.3}] [expr {$split - 0.3}]
+    }
+
+    # Tie the dummies' LEG and VREFB to VSS through the tie stripe
+    if {$dummies} {
+        set leg_x [dict get $line_x LEG]
+        set vrefb_x [dict get $line_x VREFB]
+        rect metal4 [expr {$leg_x - 0.3}] [expr {$split + 0.3}] [expr {$leg_x + 0.3}] $top
+        rect metal4 [expr {$vrefb_x - 0.3}] [expr {$split + 0.3}] [expr {$vrefb_x + 0.3}] $top
+        set y1 [expr {$split + 0.6}]
+        set y2 [expr {$split + 1.4}]
+        stack {metal1 metal2 metal3 metal4} $tie_x1 $y1 $tie_x2 $y2
+        rect metal4 [expr {$leg_x - 0.3}] $y1 $tie_x2 $y2
+        rect metal4 [expr {$vrefb_x - 0.3}] $y1 [expr {$vrefb_x + 0.3}] $y2
+        stack {metal4 metal5} [expr {$leg_x - 0.3}] $y1 [expr {$leg_x + 0.3}] $y2
+        stack {metal4 metal5} [expr {$vrefb_x - 0.3}] $y1 [expr {$vrefb_x + 0.3}] $y2
+        rect metal5 [expr {$leg_x - 0.3}] $y1 [expr {$vrefb_x + 0.3}] $y2
+    }
+
+    foreach {net x} $lines {
+        set y2 [expr {$net in {LEG VREFB} ? $split - 0.3 : $top}]
+        rect metal4 [expr {$x - 0.3}] [expr {$y2 - 1.0}] [expr {$x + 0.3}] $y2
+        port_label $net metal4 [expr {$x - 0.3}] [expr {$y2 - 1.0}] [expr {$x + 0.3}] $y2
+    }
+    rect metal1 $tie_x1 -$half_pitch $tie_x2 [expr {1.0 - $half_pitch}]
+    port_label VSS metal1 $tie_x1 -$half_pitch $tie_x2 [expr {1.0 - $half_pitch}]
 }
-set top [expr {7.5 * $unit_pitch}]
-foreach {net x} $lines {
-    rect metal4 [expr {$x - 0.3}] [expr {$top - 1.0}] [expr {$x + 0.3}] $top
-    port_label $net metal4 [expr {$x - 0.3}] [expr {$top - 1.0}] [expr {$x + 0.3}] $top
-}
-rect metal1 $tie_x1 -$half_pitch $tie_x2 [expr {1.0 - $half_pitch}]
-port_label VSS metal1 $tie_x1 -$half_pitch $tie_x2 [expr {1.0 - $half_pitch}]
-puts "sw_unit: writing [file join $out leg_switch_8.gds]"
+
+leg_switch leg_switch_8 0
 select top cell
 gds write [file join $out leg_switch_8.gds]
+leg_switch leg_switch_4 1
+select top cell
+gds write [file join $out leg_switch_4.gds]
 load sw_unit
 
 # Write the GDS
