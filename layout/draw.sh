@@ -2,9 +2,9 @@
 # Runlad core drawing
 #
 # Usage: layout/draw.sh OUTPUT_DIR [PICTURE]
-# Draws the unit switch and the core with Magic, prints the core's wiring
-# figures and writes OUTPUT_DIR/runlad_core.gds with the EXTBlock layer
-# Magic leaves out, and OUTPUT_DIR/sw_unit.gds.
+# Draws the unit switch, the two leg switches and the core with Magic,
+# prints the core's wiring figures and writes a GDS of each cell, the
+# core's with the EXTBlock layer that Magic leaves out.
 set -eu
 
 out=${1:?usage: layout/draw.sh OUTPUT_DIR [PICTURE]}
@@ -13,10 +13,11 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 python=${PYTHON_EXE:-python3}
 mkdir -p "$out"
-rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" "$out/sw_unit.gds"
+rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
+    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds"
 
-# Draw the unit switch, checked as a cell of its own until the legs place it
-echo "draw.sh: drawing sw_unit with Magic (log in $out/sw_unit.log)"
+# Draw the unit switch and the leg switches, checked as cells of their own until the legs place them
+echo "draw.sh: drawing sw_unit, leg_switch_8 and leg_switch_4 with Magic (log in $out/sw_unit.log)"
 if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
         -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
         "$root/layout/sw_unit.tcl" </dev/null >sw_unit.log 2>&1); then
@@ -24,7 +25,9 @@ if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
     echo "draw.sh: Magic failed on layout/sw_unit.tcl" >&2
     exit 1
 fi
-test -s "$out/sw_unit.gds" || { echo "draw.sh: Magic wrote no GDS for sw_unit" >&2; exit 1; }
+for cell in sw_unit leg_switch_8 leg_switch_4; do
+    test -s "$out/$cell.gds" || { echo "draw.sh: Magic wrote no GDS for $cell" >&2; exit 1; }
+done
 
 # Draw in Magic, from the output folder so that its scratch files land there
 echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"

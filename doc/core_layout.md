@@ -1,6 +1,8 @@
 # Drawn core (`runlad_core`)
 
-The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It now holds the ladder, its dummy ring and the VREFB decoupling capacitor. The switch legs and the DVDD-present detector are not drawn yet. Their row is left free below the array, with its pins, ties and rails in place.
+The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It now holds the ladder, its dummy ring and the VREFB decoupling capacitor. The switch legs and the DVDD-present detector are not placed in it yet. Their row is left free below the array, with its pins, ties and rails in place.
+
+The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own, checked by the same configuration (see "Switch cells" below). The leg driver (`sw_leg`) and the detector are not drawn.
 
 ![runlad_core](runlad_core.png)
 
@@ -24,7 +26,7 @@ The script prints the figures of its own geometry, at the process specification'
 | `leg_t_spread_ohm`, spread across the thermometer legs | 0.33 ohm | 0.5 ohm |
 | `leg_b5_ohm`, bit 5, pin to N5 | 1.472 ohm | 2 ohm |
 | `bridge_ohm`, N5 through RBR5 and the bus to the sense point | 1.001 ohm | 2 ohm |
-| `vrefb_rail_uv`, 0.2 mA from the VREFB port to the farthest slot | 31.0 uV | 50 uV |
+| `vrefb_rail_uv`, 0.2 mA from the VREFB port to the farthest slot | 29.1 uV | 50 uV |
 | `vss_rail_uv`, 0.2 mA from the nearer rail end to the farthest slot | 24.8 uV | 50 uV |
 | `tie_distance_um`, leg slot or N+ area to a substrate tie | 12 um | 20 um |
 | `wide_space_metal1_um` | 0.75 um | 0.22 um |
@@ -32,39 +34,73 @@ The script prints the figures of its own geometry, at the process specification'
 | `wide10_space_metal_um` | 1.0 um | 0.6 um |
 | `wide_space_topmetal2_um` | 5.0 um | 5.0 um |
 
-The lower bits are printed too (1.28 to 1.66 ohm) but have no limit. Note that the tie distance is taken over the empty leg slots as if they were N+, until the leg cells bring their own.
+The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. Note that the tie distance is taken over the empty leg slots as if they were N+, until the leg cells bring their own.
 
 ## Building and checking
 
 | Command | Result |
 |---|---|
-| `make layout` | `build/layout/runlad_core.gds` and the figures |
+| `make layout` | `build/layout/runlad_core.gds`, the switch cells' GDS and the figures |
 | `make layout-picture` | the same, and `doc/runlad_core.png` |
-| `signoff run signoff/runlad_core.toml` | DRC, LVS, extraction, the wiring rows, the DNL row and the planted strap fault |
+| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core and the switch cells, extraction, the wiring rows, the DNL row and the planted strap fault |
 | `signoff extract signoff/runlad_core.toml runlad_core` | `build/extracted/runlad_core.spice` |
 
 Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. In the DNL row's deck (`benches/linearity_core.sp`) the extracted core replaces the ladder, while the switch legs, buffers and bias stay schematic.
 
 ## Leg row
 
-The leg row lies between a substrate tie stripe below (y = 63.2 to 64.0) and another above the pins (y = 117.6 to 118.4). Vertical tie stripes 0.8 um wide run between them at every slot boundary, x = 12.5 + 25 k. All coordinates are in um from the core's lower left corner.
+The leg row lies between a substrate tie stripe below (y = 80.2 to 81.0) and another above the pins (y = 134.6 to 135.4). Vertical tie stripes 0.8 um wide run between them at every slot boundary, x = 12.5 + 25 k. All coordinates are in um from the core's lower left corner.
 
 | Item | Position | Layers |
 |---|---|---|
-| Slot s, leg cell area | centre x = 25 (s + 1), 24.2 um between stripes, y = 64.6 to 110.6 | any below TopMetal2 |
-| Leg pin of slot s | x = centre ± 10, y = 110.6 to 116.6 | Metal1 to Metal5 with vias, labelled on Metal2 |
-| VREFB rail | y = 65.1 to 85.1, full width | TopMetal2 |
-| VSS rail | y = 90.1 to 110.1, full width | TopMetal2 |
+| Slot s, leg cell area | centre x = 25 (s + 1), 24.2 um between stripes, y = 81.6 to 127.6 | any below TopMetal2 |
+| Leg pin of slot s | x = centre ± 10, y = 127.6 to 133.6 | Metal1 to Metal5 with vias, labelled on Metal2 |
+| VREFB rail | y = 82.1 to 102.1, full width | TopMetal2 |
+| VSS rail | y = 107.1 to 127.1, full width | TopMetal2 |
 | VSS tap in slot 9 | x = 240 to 260 under the VSS rail, and a Metal5 tab x = 245 to 255 from the capacitor | Metal1 to TopMetal1 |
 | Free slots | 3 (x = 100) and 15 (x = 400) | |
 
-A leg cell meets its pin on Metal2 (or any of Metal1 to Metal5) along the pin's lower edge. It brings its own via stack up to TopMetal2 under each rail, and it keeps its diffusion and Metal1 clear of the tie stripes at its sides. AVDD, DVDD, DVOK and the 13 switch lines are not drawn yet. TopMetal1 is free over the whole row except the tap in slot 9, and so is the area beside the capacitor (x below 105 or above 345, y below 62).
+A leg cell meets its pin on Metal2 (or any of Metal1 to Metal5) along the pin's lower edge. It brings its own via stack up to TopMetal2 under each rail, and it keeps its diffusion and Metal1 clear of the tie stripes at its sides. AVDD, DVDD, DVOK and the 13 switch lines are not drawn yet. TopMetal1 is free over the whole row except the tap in slot 9, and so is the area beside the capacitor (x below 108 or above 342, y below 79).
 
 | Port | Layer | Place |
 |---|---|---|
-| VLAD | Metal3 | right edge, y = 220.2 to 222.2 |
+| VLAD | Metal3 | right edge, y = 237.2 to 239.2 |
 | LEG_T0 to LEG_T6, LEG_B0 to LEG_B5, LEG_TERM | Metal2 | leg pins |
-| VREFB | TopMetal2 | bottom edge, x = 181.1 to 209.1 |
+| VREFB | TopMetal2 | bottom edge, x = 211 to 239 |
 | VSS | TopMetal2 | both ends of the VSS rail |
 
-The capacitor is four cmim plates of 58 um by 58 um (about 20 pF), each fed by its own 28 um TopMetal2 strip from the VREFB rail. Its bottom plates are joined on Metal5 and tied to VSS through the tap in slot 9.
+The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip from the VREFB rail. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot 9. The core measures 450 um by 484.9 um (218,190 um2, the `runlad_core.area_um2` figure of `signoff run signoff/runlad_core.toml --only lvs`).
+
+## Switch cells
+
+`sw_unit` is one unit switch of `build/xschem/sw_unit.spice`: the pull-down MDN (6 um by 0.6 um), the pull-up NMOS MUN (two fingers of 5.5 um by 0.6 um) and the pull-up PMOS MUP (1.25 um by 0.5 um) inside its own n-well ring, which is strapped to the PMOS source on VREFB. All three come from the kit's generators and stand vertically in a row, 10.9 um wide, on a pitch of 8 um. A substrate tie stripe beside MDN carries VSS and keeps every N+ area of the unit within 1 um of a tie. LEG and VREFB cross the drains and sources on Metal3 and land on Metal4 pads. The three gates rise to Metal4 lines that run through the unit, so stacked units join without further wiring.
+
+| Port | Layer | Place in the unit (x, from MDN's centre) |
+|---|---|---|
+| GATE_DOWN | Metal4 line | x = 0 |
+| LEG | Metal4 pad, y = -1 to 1 | x = 1.3 |
+| GATE_UP | Metal4 line | x = 4.0 |
+| VREFB | Metal4 pad, y = -1 to 1 | x = 6.3 |
+| GATE_UP_B | Metal4 line | x = 8.5 |
+| VSS | Metal1 tie stripe | x = 1.35 to 1.95 |
+
+`leg_switch_8` and `leg_switch_4` stack eight units into one column of 10.9 um by 65.8 um, the subcircuits of the same names in `spice/switch_array.spice`. They differ only in the Metal4 lines of LEG and VREFB. In `leg_switch_8` both run the full column. In `leg_switch_4` they are cut above the fourth unit, and the upper four (the dummies) have their LEG and VREFB lines tied to the VSS stripe through a Metal5 bridge and a via stack. The thermometer legs, bit 5 and the termination take `leg_switch_8`, bits 0 to 4 take `leg_switch_4`. Note that LVS drops the dummies because their devices are shorted, so only DRC covers them.
+
+| Cell | DRC | LVS | Area |
+|---|---|---|---|
+| sw_unit | clean | match | 91.6 um2 |
+| leg_switch_8 | clean | match | 714.9 um2 |
+| leg_switch_4 | clean | match | 714.9 um2 |
+
+The column leaves about 13 um of the slot's 24.2 um for the driver beside it. The leg cell still to be drawn is one driver column and one switch column per slot, in a row taller than 46 um (about 70 um), with the rails and tie stripes moved down to suit.
+
+## Not drawn yet
+
+The following is still to be done, in this order:
+
+- the `sw_leg` driver (34 devices) and the leg cell that joins it to a switch column, with the Metal4 gate lines as its interface
+- the fourteen leg cells placed in phase 1's slots, their LEG lines stacked up to the leg pins and their VREFB and VSS stacked up to the TopMetal2 rails
+- the DVDD-present detector (XMD1 to XMD10) in free slot 3 or 15, and DVOK along the row
+- the switch lines, AVDD and DVDD as ports on metal, and `spice/runlad_core.spice` as the full core without the wire loads of `spice/switch_array.spice`
+- the DNL bench on the full extracted core, with the presets on the extracted latch nodes
+- the tie distance over the legs' real N+ areas, which is still taken over the empty slots
