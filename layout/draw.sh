@@ -14,7 +14,7 @@ pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 python=${PYTHON_EXE:-python3}
 mkdir -p "$out"
 rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
-    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds"
+    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds"
 
 # Draw the unit switch and the leg switches, checked as cells of their own until the legs place them
 echo "draw.sh: drawing sw_unit, leg_switch_8 and leg_switch_4 with Magic (log in $out/sw_unit.log)"
@@ -28,6 +28,16 @@ fi
 for cell in sw_unit leg_switch_8 leg_switch_4; do
     test -s "$out/$cell.gds" || { echo "draw.sh: Magic wrote no GDS for $cell" >&2; exit 1; }
 done
+
+# Place the leg driver's devices, not yet wired and so not checked
+echo "draw.sh: placing sw_leg with Magic (log in $out/sw_leg.log)"
+if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
+        -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
+        "$root/layout/sw_leg.tcl" </dev/null >sw_leg.log 2>&1); then
+    grep "^sw_leg" "$out/sw_leg.log" >&2 || true
+    echo "draw.sh: Magic failed on layout/sw_leg.tcl" >&2
+    exit 1
+fi
 
 # Draw in Magic, from the output folder so that its scratch files land there
 echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"

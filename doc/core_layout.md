@@ -2,7 +2,7 @@
 
 The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It now holds the ladder, its dummy ring and the VREFB decoupling capacitor. The switch legs and the DVDD-present detector are not placed in it yet. Their row is left free below the array, with its pins, ties and rails in place.
 
-The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own, checked by the same configuration (see "Switch cells" below). The leg driver (`sw_leg`) and the detector are not drawn.
+The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own, checked by the same configuration (see "Switch cells" below). The leg driver (`sw_leg`) is placed but not wired, and the detector is not drawn.
 
 ![runlad_core](runlad_core.png)
 
@@ -92,13 +92,19 @@ The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest,
 | leg_switch_8 | clean | match | 714.9 um2 |
 | leg_switch_4 | clean | match | 714.9 um2 |
 
-The column leaves about 13 um of the slot's 24.2 um for the driver beside it. The leg cell still to be drawn is one driver column and one switch column per slot, in a row taller than 46 um (about 70 um), with the rails and tie stripes moved down to suit.
+The column leaves about 13 um of the slot's 24.2 um for the driver beside it.
+
+## Leg driver placement
+
+`layout/sw_leg.tcl` places the 34 devices of `build/xschem/sw_leg.spice` from the kit's generators in a column 12.6 um wide and 83.8 um tall. From the bottom, the regions are the LV input NMOS (M1, M3, M6), the HV NMOS, the LV PMOS M5 in its own DVDD well, and the HV PMOS in one AVDD well, with a substrate tie stripe between the NMOS regions and a well tie stripe at both ends of each well. M27 (eight fingers of 5 um) is the widest device at 10.3 um. The short LV gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.2 um from the drain at 0.13 um.
+
+The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The leg cell, the driver column beside a switch column, will be about 86 um tall, so the leg row grows from 46 um to about 90 um, and the rails and tie stripes move with it.
 
 ## Not drawn yet
 
 The following is still to be done, in this order:
 
-- the `sw_leg` driver (34 devices) and the leg cell that joins it to a switch column, with the Metal4 gate lines as its interface
+- the wiring of the `sw_leg` driver, then the leg cell that joins it to a switch column through the Metal4 gate lines
 - the fourteen leg cells placed in phase 1's slots, their LEG lines stacked up to the leg pins and their VREFB and VSS stacked up to the TopMetal2 rails
 - the DVDD-present detector (XMD1 to XMD10) in free slot 3 or 15, and DVOK along the row
 - the switch lines, AVDD and DVDD as ports on metal, and `spice/runlad_core.spice` as the full core without the wire loads of `spice/switch_array.spice`
