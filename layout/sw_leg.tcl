@@ -17,7 +17,7 @@ proc grid {value} {
 }
 
 # Set the column, which the switch column leaves free in a slot
-set column_width 12.6
+set column_width 11.0
 set gap 1.5
 
 # List the devices by region: kind, name, width per finger, length, fingers

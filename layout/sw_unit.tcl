@@ -94,7 +94,7 @@ rect metal1 [expr {$pmos_x + 0.34}] -0.3 [expr {$pmos_x + 1.03}] 0.3
 # Run LEG and VREFB on metal3 across the drain and source strips
 set leg_band {0.12 0.47}
 set vrefb_band {-0.47 -0.12}
-rect metal3 [expr {$down_x - 0.64}] {*}[lindex $leg_band 0] [expr {$pmos_x - 0.29}] [lindex $leg_band 1]
+rect metal3 [expr {$down_x - 0.64}] [lindex $leg_band 0] [expr {$pmos_x - 0.29}] [lindex $leg_band 1]
 rect metal3 [expr {$up_x - 0.1}] [lindex $vrefb_band 0] [expr {$pmos_x + 0.54}] [lindex $vrefb_band 1]
 foreach {x band} [list \
         [expr {$down_x - 0.49}] $leg_band \

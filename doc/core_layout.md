@@ -92,13 +92,12 @@ The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest,
 | leg_switch_8 | clean | match | 714.9 um2 |
 | leg_switch_4 | clean | match | 714.9 um2 |
 
-The column leaves about 13 um of the slot's 24.2 um for the driver beside it.
 
 ## Leg driver placement
 
-`layout/sw_leg.tcl` places the 34 devices of `build/xschem/sw_leg.spice` from the kit's generators in a column 12.6 um wide and 83.8 um tall. From the bottom, the regions are the LV input NMOS (M1, M3, M6), the HV NMOS, the LV PMOS M5 in its own DVDD well, and the HV PMOS in one AVDD well, with a substrate tie stripe between the NMOS regions and a well tie stripe at both ends of each well. M27 (eight fingers of 5 um) is the widest device at 10.3 um. The short LV gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.2 um from the drain at 0.13 um.
+`layout/sw_leg.tcl` places the 34 devices of `build/xschem/sw_leg.spice` from the kit's generators in a column 11.0 um wide and 92.8 um tall. From the bottom, the regions are the LV input NMOS (M1, M3, M6), the HV NMOS, the LV PMOS M5 in its own DVDD well, and the HV PMOS in one AVDD well, with a substrate tie stripe between the NMOS regions and a well tie stripe at both ends of each well. M27 (eight fingers of 5 um) is the widest device at 10.3 um. The short LV gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.2 um from the drain at 0.13 um.
 
-The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The leg cell, the driver column beside a switch column, will be about 86 um tall, so the leg row grows from 46 um to about 90 um, and the rails and tie stripes move with it.
+The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The n-wells overhang the column by 0.6 um on each side, so the driver (12.2 um) and a switch column (10.9 um) fit side by side in the slot's 24.2 um with 1.1 um to share between them and the tie stripes. The leg cell will be about 95 um tall, so the leg row grows from 46 um to about 100 um, and the rails and tie stripes move with it.
 
 ## Not drawn yet
 
