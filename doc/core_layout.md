@@ -99,6 +99,20 @@ The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest,
 
 The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The n-wells overhang the column by 0.6 um on each side, so the driver (12.2 um) and a switch column (10.9 um) fit side by side in the slot's 24.2 um with 1.1 um to share between them and the tie stripes. The leg cell will be about 95 um tall, so the leg row grows from 46 um to about 100 um, and the rails and tie stripes move with it.
 
+## Sign-off status
+
+The results below come from one `signoff run signoff/runlad_core.toml` on this branch, with the ladder, the capacitor and the switch cells drawn and the legs not placed.
+
+| Check | Result |
+|---|---|
+| DRC | clean on runlad_core, sw_unit, leg_switch_8 and leg_switch_4 |
+| LVS | match on the same four cells |
+| Wiring rows | all eleven met, with the figures above |
+| Planted fault `core_narrow_strap` | caught |
+| DNL row | not measured, because `sw_leg` has no layout |
+
+Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. The cause has not been found yet.
+
 ## Not drawn yet
 
 The following is still to be done, in this order:
