@@ -111,7 +111,7 @@ The results below come from one `signoff run signoff/runlad_core.toml` on this b
 | Planted fault `core_narrow_strap` | caught |
 | DNL row | not measured, because `sw_leg` has no layout |
 
-Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. The cause has not been found yet.
+Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The cause has not been found yet.
 
 ## Not drawn yet
 
