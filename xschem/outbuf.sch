@@ -94,7 +94,7 @@ T {4.4 pF, 2 MHz unity gain with M1} 1890 -112 0 0 0.2 0.2 {}
 T {Output stage} 2380 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=M7 l=2u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 1 {name=l45 lab=AVDD}
-C {lab_pin.sym} 2380 -400 0 0 {name=l46 lab=IBIAS}
+C {lab_pin.sym} 2380 -400 0 0 {name=l46 lab=PULLUP_GATE}
 C {lab_pin.sym} 2420 -370 0 1 {name=l47 lab=OUT}
 C {lab_pin.sym} 2420 -400 0 1 {name=l48 lab=AVDD}
 T {80 uA, rising slew into 10 pF
@@ -111,3 +111,15 @@ C {sg13g2_pr/cap_cpara.sym} 2400 40 0 0 {name=CW1 model=cparasitic C=50f spicepr
 C {lab_pin.sym} 2400 10 0 1 {name=l53 lab=OUT}
 C {lab_pin.sym} 2400 70 0 1 {name=l54 lab=VSS}
 T {estimated wire load of OUT} 2490 28 0 0 0.2 0.2 {}
+T {Pull-up gate filter} 2980 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 3000 -400 0 0 {name=RF w=0.5e-6 l=170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -430 0 1 {name=l55 lab=IBIAS}
+C {lab_pin.sym} 3000 -370 0 1 {name=l56 lab=PULLUP_GATE}
+T {about 500 kohm with CF holds M7 off for about
+1 us after the bias starts, so the first stage
+and VB are up before M7 charges the load} 3090 -424 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=CF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -230 0 1 {name=l57 lab=AVDD}
+C {lab_pin.sym} 3000 -170 0 1 {name=l58 lab=PULLUP_GATE}
+T {2 pF to AVDD, not VSS, so the M7 gate
+follows AVDD up and M7 stays off while it ramps} 3090 -212 0 0 0.2 0.2 {}
