@@ -2,7 +2,7 @@
 
 ## Failure
 
-In the supply-sequence benches at the slow corner (`signoff sim signoff/runlad.toml supply_avdd_first --corner slow`, schematic), VOUT rises to 0.565 V (241 LSB) for about half a microsecond while AVDD ramps from 0 to 3.0 V in 10 us, with DVDD absent and every leg pulled down. VLAD stays at 0 V over the same time. The DVDD-first bench shows the same jump (0.573 V, 244 LSB) when AVDD ramps with DVDD already up and the code at 64. The row that holds VOUT at or below code 64's level while DVDD is absent fails on it. Once AVDD is up, the legs, the DVDD-present detector and the reset all keep VOUT at its floor, and then at code 64.
+In the supply-sequence benches at the slow corner, before the switch legs were changed (`signoff sim signoff/runlad.toml supply_avdd_first --corner slow`, schematic), VOUT rises to 0.565 V (241 LSB) for about half a microsecond while AVDD ramps from 0 to 3.0 V in 10 us, with DVDD absent and every leg pulled down. VLAD stays at 0 V over the same time. The DVDD-first bench shows the same jump (0.573 V, 244 LSB) when AVDD ramps with DVDD already up and the code at 64. The row that holds VOUT at or below code 64's level while DVDD is absent fails on it. Once AVDD is up, the legs, the DVDD-present detector and the reset all keep VOUT at its floor, and then at code 64.
 
 ## Cause
 
@@ -17,9 +17,24 @@ The beta multiplier starts at about 1.3 V of AVDD (4.3 us into the ramp). Its ou
 
 ## Fix
 
-It is not mended in this branch, because the output buffer's compensation, slew and stability rows would all have to be run again. Either of these should remove the jump:
+The gate of M7 is now fed through a low-pass filter instead of straight from IBIAS.
 
-- Filter the gate of M7 with an rppd and cmim low-pass of about 1 us, so that the output source comes on after the first stage and its cascode bias.
-- Add a small NMOS from VOUT to VSS that the bias cell's start-up node holds on until the core current has settled, and size it to sink M7's full current at the fast corner.
+| Device | Size | Value at typical | Purpose |
+|---|---|---|---|
+| RF (rhigh) | 0.5 um by 170 um | about 500 kohm | from IBIAS to the gate of M7 (net PULLUP_GATE) |
+| CF (cmim) | 36 um by 36 um | about 2 pF | from the gate of M7 to AVDD |
 
-The supply-sequence rows show whether a fix works: `supply_avdd_ramp` must read at most 64.5 LSB at the slow corner.
+The capacitor goes to AVDD, not VSS, so the gate follows AVDD up and M7 stays off while the supply ramps. Once the bias starts, the gate takes more than a microsecond to follow IBIAS down, and by then the first stage and VB are up and M6 holds the output. The filter carries no DC current, so M7's quiescent current, the slew and the loop are unchanged in steady state. rhigh is used because the same resistance in rppd would take about 2000 squares, and the filter needs no accuracy from it.
+
+The planted fault `outbuf_unbiased` now also opens the filter's input, so that M7 loses its bias with the rest of the mirror.
+
+## Results
+
+The first table comes from the row's own deck, as `signoff sim` wrote it for the slow corner, run with ngspice to 12 us and with the internal nodes saved. Both columns are the schematic of this branch, without and with the filter.
+
+| Figure, slow corner, 0 to 6.5 us | Without filter | With filter |
+|---|---|---|
+| highest VOUT from 4.2 to 5 us (bias start) | 0.774 V at 4.6 us | 0.045 V at 4.4 us |
+| highest VOUT above VLAD | 0.269 V at 4.5 us | none |
+
+The buffer's own jump is gone. The row `supply_avdd_ramp` is still missed (`signoff sim signoff/runlad.toml supply_avdd_first --corner slow`, schematic, 675.9 LSB), but now for a different reason. Since the switch legs with mirrored up and down drivers were merged, VLAD follows VREFB while the bench's preset holds every latch high (up to 11 us), and reaches 1.49 V at 7.6 us. VOUT follows VLAD as a buffer must. When the preset lets go, VLAD falls to 0 V within 0.2 us. The same cause makes `supply_dvdd_absent` read 515.8 LSB. The design note "Switch legs follow woken latches while AVDD ramps" describes it.
