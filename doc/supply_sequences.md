@@ -28,14 +28,14 @@ The 1 ms ramp takes about 3 CPU minutes and has no row, so sign-off does not run
 
 ## Results
 
-All figures come from `signoff sim` runs of this branch on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout.
+All figures come from `signoff sim` runs on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout. The four rows of `supply_avdd_first` were run again at the slow corner after the output buffer's pull-up gate was filtered and after the switch legs with mirrored drivers were merged. The other rows are from the earlier runs and were not repeated.
 
 | Row | Figure | Limit | slow | fast |
 |---|---|---|---|---|
-| `supply_avdd_ramp` | `supply_avdd_first.avdd_ramp_vout_lsb` | at most 64.5 LSB | 240.9 LSB, missed | not run |
-| `supply_dvdd_absent` | `supply_avdd_first.absent_vout_lsb` | at most 64.5 LSB | 1.05 LSB | not run |
+| `supply_avdd_ramp` | `supply_avdd_first.avdd_ramp_vout_lsb` | at most 64.5 LSB | 675.9 LSB, missed | not run |
+| `supply_dvdd_absent` | `supply_avdd_first.absent_vout_lsb` | at most 64.5 LSB | 515.8 LSB, missed | not run |
 | `supply_dvdd_ramp` | `supply_avdd_first.dvdd_ramp_vout_lsb` | at most 64.5 LSB | 64.24 LSB | not run |
-| `supply_avdd_first_code` | `supply_avdd_first.error_lsb` | at most 1.5 LSB | 0.043 LSB | not run |
+| `supply_avdd_first_code` | `supply_avdd_first.error_lsb` | at most 1.5 LSB | 0.042 LSB | not run |
 | `supply_dvdd_first_code` | `supply_dvdd_first.error_lsb` | at most 1.5 LSB | 0.043 LSB | not run |
 | `supply_dip_floor` | `supply_dvdd_dip.dip_vout_lsb` | at most 64.5 LSB | 3.48 LSB | 4.72 LSB |
 | `supply_dip_code` | `supply_dvdd_dip.after_error_lsb` | at most 1.5 LSB | 0.056 LSB | 0.059 LSB |
@@ -57,6 +57,8 @@ Run by `make supply-ramp` (`signoff sim signoff/runlad.toml supply_ramp --corner
 | start-up after the ramp (`startup_us`) | 0 us, started 763 us into the ramp |
 | VOUT against code 64 (`error_lsb`) | 0.043 LSB |
 
-## Open failure
+## Open failures
 
-VOUT jumps to about half a volt for half a microsecond while AVDD ramps, in every sequence in which AVDD comes up, whatever DVDD does. The legs and VLAD stay down meanwhile, so the jump is the output buffer's own. It comes from the output stage's current source, which turns on with the bias before the first stage can drive the output NMOS. The design note "Output buffer: VOUT jumps while AVDD ramps" gives the waveforms and two ways to mend it. Until then the row `supply_avdd_ramp` is missed.
+The output buffer no longer jumps while AVDD ramps. Its pull-up source now turns on about a microsecond after the bias starts, once the first stage can hold the output (design note "Output buffer: VOUT jumps while AVDD ramps"). In the row's deck at the slow corner, VOUT stays at or below 0.045 V through the bias start, where it reached 0.774 V without the filter.
+
+The rows `supply_avdd_ramp` and `supply_dvdd_absent` are missed all the same, because VLAD now follows VREFB while the preset holds the latches high, up to 11 us, and VOUT follows VLAD. This came with the switch legs' mirrored drivers and is described in the design note "Switch legs follow woken latches while AVDD ramps". Until it is mended, both rows are missed.
