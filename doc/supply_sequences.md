@@ -28,14 +28,14 @@ The 1 ms ramp takes about 3 CPU minutes and has no row, so sign-off does not run
 
 ## Results
 
-All figures come from `signoff sim` runs on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout. The four rows of `supply_avdd_first` were run again at the slow corner after the output buffer's pull-up gate was filtered and after the switch legs with mirrored drivers were merged. The other rows are from the earlier runs and were not repeated.
+All figures come from `signoff sim` runs on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout. The four rows of `supply_avdd_first` were run again at the slow and fast corners after the output buffer's pull-up gate was filtered and after the switch legs with mirrored drivers were merged. The other rows are from the earlier runs and were not repeated.
 
 | Row | Figure | Limit | slow | fast |
 |---|---|---|---|---|
-| `supply_avdd_ramp` | `supply_avdd_first.avdd_ramp_vout_lsb` | at most 64.5 LSB | 675.9 LSB, missed | not run |
-| `supply_dvdd_absent` | `supply_avdd_first.absent_vout_lsb` | at most 64.5 LSB | 515.8 LSB, missed | not run |
-| `supply_dvdd_ramp` | `supply_avdd_first.dvdd_ramp_vout_lsb` | at most 64.5 LSB | 64.24 LSB | not run |
-| `supply_avdd_first_code` | `supply_avdd_first.error_lsb` | at most 1.5 LSB | 0.042 LSB | not run |
+| `supply_avdd_ramp` | `supply_avdd_first.avdd_ramp_vout_lsb` | at most 64.5 LSB | 675.9 LSB, missed | 697.9 LSB, missed |
+| `supply_dvdd_absent` | `supply_avdd_first.absent_vout_lsb` | at most 64.5 LSB | 515.8 LSB, missed | 514.9 LSB, missed |
+| `supply_dvdd_ramp` | `supply_avdd_first.dvdd_ramp_vout_lsb` | at most 64.5 LSB | 64.24 LSB | 64.48 LSB |
+| `supply_avdd_first_code` | `supply_avdd_first.error_lsb` | at most 1.5 LSB | 0.042 LSB | 0.023 LSB |
 | `supply_dvdd_first_code` | `supply_dvdd_first.error_lsb` | at most 1.5 LSB | 0.043 LSB | not run |
 | `supply_dip_floor` | `supply_dvdd_dip.dip_vout_lsb` | at most 64.5 LSB | 3.48 LSB | 4.72 LSB |
 | `supply_dip_code` | `supply_dvdd_dip.after_error_lsb` | at most 1.5 LSB | 0.056 LSB | 0.059 LSB |

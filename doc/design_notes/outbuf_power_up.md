@@ -38,3 +38,15 @@ The first table comes from the row's own deck, as `signoff sim` wrote it for the
 | highest VOUT above VLAD | 0.269 V at 4.5 us | none |
 
 The buffer's own jump is gone. The row `supply_avdd_ramp` is still missed (`signoff sim signoff/runlad.toml supply_avdd_first --corner slow`, schematic, 675.9 LSB), but now for a different reason. Since the switch legs with mirrored up and down drivers were merged, VLAD follows VREFB while the bench's preset holds every latch high (up to 11 us), and reaches 1.49 V at 7.6 us. VOUT follows VLAD as a buffer must. When the preset lets go, VLAD falls to 0 V within 0.2 us. The same cause makes `supply_dvdd_absent` read 515.8 LSB. The design note "Switch legs follow woken latches while AVDD ramps" describes it.
+
+The buffer and bias rows were run again with the filter, with `signoff sim signoff/runlad.toml BENCH --corner C` on the schematic. A dash marks a corner that was not run.
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| `pm_outbuf` | `stability.outbuf_pm_deg` | at least 55 deg | 72.47 deg | 73.77 deg at code 64 only | 70.24 deg |
+| `settling` | `settling.settle_us` | at most 2 us | 0.473 us | 0.600 us | 0.374 us |
+| `offset` | `offset.offset_mv` | from -5 to 5 mV | -2.28 to 1.94 mV, sigma 0.98 mV | - | - |
+| `startup` | `startup.startup_us` | at most 5 us | 0.03 us | 0.04 us | 0.03 us |
+| `supply_avdd_ramp` | `supply_avdd_first.avdd_ramp_vout_lsb` | at most 64.5 LSB | - | 675.9 LSB, missed | 697.9 LSB, missed |
+
+The stability run at slow was stopped after 15 minutes in a transient operating point at code 65, so only code 64 was measured there. The function bench was not run. With the fault patches applied to scratch copies, `outbuf_unbiased` leaves `pm_outbuf` without a value at tt (no crossover), and `bias_no_startup` leaves `startup` without a value at tt.
