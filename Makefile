@@ -9,7 +9,7 @@ BENCH_LEAVES = refbuf outbuf bias
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-picture check meas-test generated-test signoff function supply-ramp clean
+.PHONY: all netlists layout layout-picture check meas-test generated-test signoff function supply-ramp crossings crossing-runs clean
 
 all: function
 
@@ -45,6 +45,48 @@ function: netlists
 # Whole converter on a 1 ms ramp of both supplies at the slow corner, outside CI
 supply-ramp: netlists
 	signoff sim signoff/runlad.toml supply_ramp --corner slow
+
+# Corner crossings outside CI, two runs at a time
+CROSSING_DIR = $(BUILD)/crossings
+CROSSING_CONFIG = $(CROSSING_DIR)/runlad_crossings.toml
+CROSSINGS = slow_125 fast_m40 fast_125_3v0 slow_m40_3v6 ss_bcs ff_wcs
+CROSSING_BENCHES = switch_leg stability offset startup linearity
+
+crossing_slow_125 = signoff/runlad.toml --corner slow --at temp=125
+crossing_fast_m40 = signoff/runlad.toml --corner fast --at temp=-40
+crossing_fast_125_3v0 = signoff/runlad.toml --corner fast --at vdd=3.0
+crossing_slow_m40_3v6 = signoff/runlad.toml --corner slow --at vdd=3.6
+crossing_ss_bcs = $(CROSSING_CONFIG) --corner ss_bcs
+crossing_ff_wcs = $(CROSSING_CONFIG) --corner ff_wcs
+
+# Leave the mismatch samples out, so these two run nominal only
+options_linearity = --samples 0
+options_offset = --samples 0
+
+# Start the supply crossings and the long runs first
+FIRST_RUNS = switch_leg_slow_m40_3v6 function_fast_125_3v0 stability_fast_125_3v0 function_slow_m40_3v6
+CROSSING_RUNS = $(FIRST_RUNS) \
+	$(filter-out $(FIRST_RUNS),$(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)_$(crossing))))
+
+crossings: netlists
+	$(MAKE) -j2 crossing-runs
+	tclsh meas/crossings_table.tcl $(CROSSING_DIR) $(CROSSING_RUNS) > $(CROSSING_DIR)/crossings.md
+
+crossing-runs: $(foreach run,$(CROSSING_RUNS),$(CROSSING_DIR)/$(run).log)
+
+# Copy the configuration with the swapped passive corners added; the locked limits stay included as they are
+$(CROSSING_CONFIG): signoff/runlad.toml benches/crossing_corners.toml
+	@mkdir -p $(CROSSING_DIR)
+	cat $^ > $@
+
+# Record each run's exit status and go on, so that one failed run does not stop the others
+define crossing_run
+$(CROSSING_DIR)/$(1)_$(2).log: | $(CROSSING_CONFIG)
+	@echo "crossing $(1) $(2)"
+	signoff sim $(crossing_$(2)) $(1) $(options_$(1)) --out $(CROSSING_DIR)/$(1)_$(2) > $$@.part 2>&1; echo "exit $$$$?" >> $$@.part
+	mv $$@.part $$@
+endef
+$(foreach bench,$(CROSSING_BENCHES) function,$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_run,$(bench),$(crossing)))))
 
 # Own tests, then sign-off on every configuration
 check: meas-test generated-test signoff
