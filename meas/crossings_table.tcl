@@ -32,7 +32,7 @@ foreach run $runs {
     puts stderr "reading $log"
     if {![file exists $log]} {
         lappend broken "$run (no log)"
-        lappend row_lines "| $bench | $crossing | | | | did not run |"
+        lappend row_lines "| $bench | $crossing | | | | not run (no log) |"
         continue
     }
     set handle [open $log]
@@ -49,21 +49,23 @@ foreach run $runs {
         } elseif {[regexp {^row (\S+), (.+?): (\S+) (\S*) \(([^)]*)\) at (.+)$} $line -> row verdict value unit limit where]} {
             lappend row_lines "| $bench | $crossing | $row | $value $unit | $limit | $verdict |"
             incr rows
+        } elseif {[regexp {^row (\S+), not measured: (.*)$} $line -> row reason]} {
+            lappend row_lines "| $bench | $crossing | $row | | | not measured: [string map {| /} $reason] |"
+            incr rows
         } elseif {[regexp {^exit (\d+)$} $line -> code]} {
             set status $code
         }
     }
 
     # Keep a run without figures as a failure, with its last words
-    if {[llength $figures] == 0} {
+    if {[llength $figures] == 0 && $rows == 0} {
         set tail [lindex [lsearch -all -inline -not [split [string trim $text] \n] {exit *}] end]
         lappend broken "$run ($tail)"
         lappend row_lines "| $bench | $crossing | | | | did not run: [string map {| /} $tail] |"
         continue
     }
     foreach list $figures {
-        set cells [string map {", " "<br>"} $list]
-        lappend figure_lines "| $bench | $crossing | $cells |"
+        lappend figure_lines "| $bench | $crossing | $list |"
     }
     if {$rows == 0} {
         lappend row_lines "| $bench | $crossing | | | | no row at this crossing |"
