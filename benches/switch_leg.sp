@@ -127,7 +127,7 @@ BPIN_term_SB xsw.xterm.shift_b 0 I = 0.1 * v(pin) * (v(xsw.xterm.shift_b) - v(av
 set legs = ( t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 b3 b4 b5 )
 set therms = ( t0 t1 t2 t3 t4 t5 t6 )
 set bits = ( b0 b1 b2 b3 b4 b5 )
-set nets = ( in_b casc_l casc_r shift shift_b dvok_b up_b stack_a down_b stack_b gate_down_b boost_a boost_b )
+set nets = ( in_b casc_l casc_r shift shift_b dvok_b up_b stack_a nor_mid down_b stack_b )
 
 * run the edges first, the array must be alive before any figure
 echo "running transient"

@@ -15,6 +15,8 @@ C {iopin.sym} -400 -320 0 0 {name=p7 lab=VSS}
 T {Switch leg driver} -400 -720 0 0 0.5 0.5 {}
 T {Level shifter input} -60 -110 0 0 0.35 0.35 {}
 T {Latch and preset} -60 290 0 0 0.35 0.35 {}
+T {Up request and up gate} -60 690 0 0 0.35 0.35 {}
+T {Down request and down gate} -60 1090 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=CASC_L}
 C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=IN}
@@ -87,138 +89,99 @@ C {lab_pin.sym} 2980 400 2 0 {name=l46 sig_type=std_logic lab=DVOK}
 C {lab_pin.sym} 3020 430 0 0 {name=l47 sig_type=std_logic lab=SHIFT_B}
 C {lab_pin.sym} 3020 400 0 0 {name=l48 sig_type=std_logic lab=AVDD}
 T {presets SHIFT_B high, holds against the input branch} 3090 380 0 0 0.2 0.2 {}
-T {Up request and up gate} -60 690 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l301 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} -20 800 2 0 {name=l302 sig_type=std_logic lab=SHIFT}
-C {lab_pin.sym} 20 830 0 0 {name=l303 sig_type=std_logic lab=UP_B}
-C {lab_pin.sym} 20 800 0 0 {name=l304 sig_type=std_logic lab=AVDD}
-T {NAND of SHIFT and GATE_DOWN_B} 90 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=M14 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l305 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 580 800 2 0 {name=l306 sig_type=std_logic lab=GATE_DOWN_B}
-C {lab_pin.sym} 620 830 0 0 {name=l307 sig_type=std_logic lab=UP_B}
-C {lab_pin.sym} 620 800 0 0 {name=l308 sig_type=std_logic lab=AVDD}
-T {also holds UP_B at AVDD against the kick of M15 turning on} 690 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M15 l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l309 sig_type=std_logic lab=UP_B}
-C {lab_pin.sym} 1180 800 2 0 {name=l310 sig_type=std_logic lab=SHIFT}
-C {lab_pin.sym} 1220 830 0 0 {name=l311 sig_type=std_logic lab=STACK_A}
-C {lab_pin.sym} 1220 800 0 0 {name=l312 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l49 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -20 800 2 0 {name=l50 sig_type=std_logic lab=SHIFT}
+C {lab_pin.sym} 20 830 0 0 {name=l51 sig_type=std_logic lab=UP_B}
+C {lab_pin.sym} 20 800 0 0 {name=l52 sig_type=std_logic lab=AVDD}
+T {NAND of SHIFT and DVOK} 90 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l53 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 580 800 2 0 {name=l54 sig_type=std_logic lab=DVOK}
+C {lab_pin.sym} 620 830 0 0 {name=l55 sig_type=std_logic lab=UP_B}
+C {lab_pin.sym} 620 800 0 0 {name=l56 sig_type=std_logic lab=AVDD}
+T {NAND of SHIFT and DVOK} 690 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M15 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l57 sig_type=std_logic lab=UP_B}
+C {lab_pin.sym} 1180 800 2 0 {name=l58 sig_type=std_logic lab=SHIFT}
+C {lab_pin.sym} 1220 830 0 0 {name=l59 sig_type=std_logic lab=STACK_A}
+C {lab_pin.sym} 1220 800 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {series pair} 1290 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=M16 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l313 sig_type=std_logic lab=STACK_A}
-C {lab_pin.sym} 1780 800 2 0 {name=l314 sig_type=std_logic lab=GATE_DOWN_B}
-C {lab_pin.sym} 1820 830 0 0 {name=l315 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 800 0 0 {name=l316 sig_type=std_logic lab=VSS}
-T {series pair, late input at the bottom} 1890 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 800 0 0 {name=M17 l=0.5u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 770 0 0 {name=l317 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2380 800 2 0 {name=l318 sig_type=std_logic lab=UP_B}
-C {lab_pin.sym} 2420 830 0 0 {name=l319 sig_type=std_logic lab=GATE_UP}
-C {lab_pin.sym} 2420 800 0 0 {name=l320 sig_type=std_logic lab=AVDD}
-T {slow enough that the pull-up turns on with the pull-down of falling legs at every corner} 2490 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 800 0 0 {name=M19 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 770 0 0 {name=l321 sig_type=std_logic lab=GATE_UP}
-C {lab_pin.sym} 2980 800 2 0 {name=l322 sig_type=std_logic lab=UP_B}
-C {lab_pin.sym} 3020 830 0 0 {name=l323 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020 800 0 0 {name=l324 sig_type=std_logic lab=VSS}
-T {slow turn-off sends the channel charge to VREFB} 3090 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 800 0 0 {name=M21 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 770 0 0 {name=l325 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 3580 800 2 0 {name=l326 sig_type=std_logic lab=GATE_UP}
-C {lab_pin.sym} 3620 830 0 0 {name=l327 sig_type=std_logic lab=GATE_UP_B}
-C {lab_pin.sym} 3620 800 0 0 {name=l328 sig_type=std_logic lab=AVDD}
-T {turns the PMOS units off with the NMOS units, so a falling leg does not bounce} 3690 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 800 0 0 {name=M22 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 770 0 0 {name=l329 sig_type=std_logic lab=GATE_UP_B}
-C {lab_pin.sym} 4180 800 2 0 {name=l330 sig_type=std_logic lab=GATE_UP}
-C {lab_pin.sym} 4220 830 0 0 {name=l331 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4220 800 0 0 {name=l332 sig_type=std_logic lab=VSS}
-T {turns the PMOS units off with the NMOS units, so a falling leg does not bounce} 4290 780 0 0 0.2 0.2 {}
-T {Down request and down gate, the mirror of the up side} -60 1090 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M23 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l333 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} -20 1200 2 0 {name=l334 sig_type=std_logic lab=SHIFT_B}
-C {lab_pin.sym} 20 1230 0 0 {name=l335 sig_type=std_logic lab=DOWN_B}
-C {lab_pin.sym} 20 1200 0 0 {name=l336 sig_type=std_logic lab=AVDD}
-T {NAND of SHIFT_B and GATE_UP_B} 90 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=M24 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l337 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 580 1200 2 0 {name=l338 sig_type=std_logic lab=GATE_UP_B}
-C {lab_pin.sym} 620 1230 0 0 {name=l339 sig_type=std_logic lab=DOWN_B}
-C {lab_pin.sym} 620 1200 0 0 {name=l340 sig_type=std_logic lab=AVDD}
-T {also holds DOWN_B at AVDD against the kick of M25 turning on} 690 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M25 l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l341 sig_type=std_logic lab=DOWN_B}
-C {lab_pin.sym} 1180 1200 2 0 {name=l342 sig_type=std_logic lab=SHIFT_B}
-C {lab_pin.sym} 1220 1230 0 0 {name=l343 sig_type=std_logic lab=STACK_B}
-C {lab_pin.sym} 1220 1200 0 0 {name=l344 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=M16 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l61 sig_type=std_logic lab=STACK_A}
+C {lab_pin.sym} 1780 800 2 0 {name=l62 sig_type=std_logic lab=DVOK}
+C {lab_pin.sym} 1820 830 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 800 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {series pair} 1890 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 800 0 0 {name=M17 l=0.5u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=l65 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2380 800 2 0 {name=l66 sig_type=std_logic lab=UP_B}
+C {lab_pin.sym} 2420 830 0 0 {name=l67 sig_type=std_logic lab=NOR_MID}
+C {lab_pin.sym} 2420 800 0 0 {name=l68 sig_type=std_logic lab=AVDD}
+T {NOR pull-up, slow enough to keep the GATE_UP_B kick small} 2490 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 800 0 0 {name=M18 l=0.5u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 0 {name=l69 sig_type=std_logic lab=NOR_MID}
+C {lab_pin.sym} 2980 800 2 0 {name=l70 sig_type=std_logic lab=GATE_DOWN}
+C {lab_pin.sym} 3020 830 0 0 {name=l71 sig_type=std_logic lab=GATE_UP}
+C {lab_pin.sym} 3020 800 0 0 {name=l72 sig_type=std_logic lab=AVDD}
+T {late input next to the output} 3090 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 800 0 0 {name=M19 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 770 0 0 {name=l73 sig_type=std_logic lab=GATE_UP}
+C {lab_pin.sym} 3580 800 2 0 {name=l74 sig_type=std_logic lab=UP_B}
+C {lab_pin.sym} 3620 830 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 800 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {weak on purpose, a slow turn-off sends the channel charge to VREFB} 3690 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 800 0 0 {name=M20 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 770 0 0 {name=l77 sig_type=std_logic lab=GATE_UP}
+C {lab_pin.sym} 4180 800 2 0 {name=l78 sig_type=std_logic lab=GATE_DOWN}
+C {lab_pin.sym} 4220 830 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4220 800 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {holds GATE_UP low while the pull-down is on} 4290 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 800 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 770 0 0 {name=l81 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 4780 800 2 0 {name=l82 sig_type=std_logic lab=GATE_UP}
+C {lab_pin.sym} 4820 830 0 0 {name=l83 sig_type=std_logic lab=GATE_UP_B}
+C {lab_pin.sym} 4820 800 0 0 {name=l84 sig_type=std_logic lab=AVDD}
+T {small, its turn-off charge kicks GATE_UP_B above AVDD} 4890 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 800 0 0 {name=M22 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 770 0 0 {name=l85 sig_type=std_logic lab=GATE_UP_B}
+C {lab_pin.sym} 5380 800 2 0 {name=l86 sig_type=std_logic lab=GATE_UP}
+C {lab_pin.sym} 5420 830 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 800 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {small, its turn-on charge kicks GATE_UP_B above AVDD} 5490 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M23 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l89 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -20 1200 2 0 {name=l90 sig_type=std_logic lab=UP_B}
+C {lab_pin.sym} 20 1230 0 0 {name=l91 sig_type=std_logic lab=DOWN_B}
+C {lab_pin.sym} 20 1200 0 0 {name=l92 sig_type=std_logic lab=AVDD}
+T {turns the pull-down off} 90 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=M24 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l93 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 580 1200 2 0 {name=l94 sig_type=std_logic lab=GATE_UP_B}
+C {lab_pin.sym} 620 1230 0 0 {name=l95 sig_type=std_logic lab=DOWN_B}
+C {lab_pin.sym} 620 1200 0 0 {name=l96 sig_type=std_logic lab=AVDD}
+T {holds DOWN_B against the kick of M25 turning on} 690 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M25 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l97 sig_type=std_logic lab=DOWN_B}
+C {lab_pin.sym} 1180 1200 2 0 {name=l98 sig_type=std_logic lab=UP_B}
+C {lab_pin.sym} 1220 1230 0 0 {name=l99 sig_type=std_logic lab=STACK_B}
+C {lab_pin.sym} 1220 1200 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {series pair} 1290 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=M26 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l345 sig_type=std_logic lab=STACK_B}
-C {lab_pin.sym} 1780 1200 2 0 {name=l346 sig_type=std_logic lab=GATE_UP_B}
-C {lab_pin.sym} 1820 1230 0 0 {name=l347 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 1200 0 0 {name=l348 sig_type=std_logic lab=VSS}
-T {series pair, late input at the bottom} 1890 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1200 0 0 {name=M27 l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 0 {name=l349 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2380 1200 2 0 {name=l350 sig_type=std_logic lab=DOWN_B}
-C {lab_pin.sym} 2420 1230 0 0 {name=l351 sig_type=std_logic lab=GATE_DOWN}
-C {lab_pin.sym} 2420 1200 0 0 {name=l352 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=M26 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l101 sig_type=std_logic lab=STACK_B}
+C {lab_pin.sym} 1780 1200 2 0 {name=l102 sig_type=std_logic lab=GATE_UP_B}
+C {lab_pin.sym} 1820 1230 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1200 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {late input at the bottom, its turn-on charge stays off DOWN_B} 1890 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1200 0 0 {name=M27 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l105 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2380 1200 2 0 {name=l106 sig_type=std_logic lab=DOWN_B}
+C {lab_pin.sym} 2420 1230 0 0 {name=l107 sig_type=std_logic lab=GATE_DOWN}
+C {lab_pin.sym} 2420 1200 0 0 {name=l108 sig_type=std_logic lab=AVDD}
 T {drives the pull-down gates of eight units} 2490 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1200 0 0 {name=M28 l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 0 {name=l353 sig_type=std_logic lab=GATE_DOWN}
-C {lab_pin.sym} 2980 1200 2 0 {name=l354 sig_type=std_logic lab=DOWN_B}
-C {lab_pin.sym} 3020 1230 0 0 {name=l355 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020 1200 0 0 {name=l356 sig_type=std_logic lab=VSS}
-T {slow turn-off sends the channel charge to VSS} 3090 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1200 0 0 {name=M36 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 1170 0 0 {name=l357 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 3580 1200 2 0 {name=l358 sig_type=std_logic lab=GATE_DOWN}
-C {lab_pin.sym} 3620 1230 0 0 {name=l359 sig_type=std_logic lab=GATE_DOWN_B}
-C {lab_pin.sym} 3620 1200 0 0 {name=l360 sig_type=std_logic lab=AVDD}
-T {matches the GATE_UP_B inverter for the same delay on both sides} 3690 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1200 0 0 {name=M37 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1170 0 0 {name=l361 sig_type=std_logic lab=GATE_DOWN_B}
-C {lab_pin.sym} 4180 1200 2 0 {name=l362 sig_type=std_logic lab=GATE_DOWN}
-C {lab_pin.sym} 4220 1230 0 0 {name=l363 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4220 1200 0 0 {name=l364 sig_type=std_logic lab=VSS}
-T {matches the GATE_UP_B inverter for the same delay on both sides} 4290 1180 0 0 0.2 0.2 {}
-T {Latch boost} -60 1490 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l201 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} -20 1600 2 0 {name=l202 sig_type=std_logic lab=SHIFT_B}
-C {lab_pin.sym} 20 1630 0 0 {name=l203 sig_type=std_logic lab=BOOST_A}
-C {lab_pin.sym} 20 1600 0 0 {name=l204 sig_type=std_logic lab=AVDD}
-T {speeds the rise of SHIFT once SHIFT_B has fallen} 90 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=M33 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 0 {name=l205 sig_type=std_logic lab=BOOST_A}
-C {lab_pin.sym} 580 1600 2 0 {name=l206 sig_type=std_logic lab=GATE_UP}
-C {lab_pin.sym} 620 1630 0 0 {name=l207 sig_type=std_logic lab=SHIFT}
-C {lab_pin.sym} 620 1600 0 0 {name=l208 sig_type=std_logic lab=AVDD}
-T {opens once GATE_UP is high, so the input branch never fights the boost} 690 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1600 0 0 {name=M34 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 0 {name=l209 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1180 1600 2 0 {name=l210 sig_type=std_logic lab=SHIFT}
-C {lab_pin.sym} 1220 1630 0 0 {name=l211 sig_type=std_logic lab=BOOST_B}
-C {lab_pin.sym} 1220 1600 0 0 {name=l212 sig_type=std_logic lab=AVDD}
-T {speeds the rise of SHIFT_B once SHIFT has fallen} 1290 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1600 0 0 {name=M35 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1570 0 0 {name=l213 sig_type=std_logic lab=BOOST_B}
-C {lab_pin.sym} 1780 1600 2 0 {name=l214 sig_type=std_logic lab=GATE_DOWN}
-C {lab_pin.sym} 1820 1630 0 0 {name=l215 sig_type=std_logic lab=SHIFT_B}
-C {lab_pin.sym} 1820 1600 0 0 {name=l216 sig_type=std_logic lab=AVDD}
-T {opens once GATE_DOWN is high, for the same reason} 1890 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1600 0 0 {name=M38 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1570 0 0 {name=l501 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2380 1600 2 0 {name=l502 sig_type=std_logic lab=BOOST_A}
-C {lab_pin.sym} 2420 1630 0 0 {name=l503 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 1600 0 0 {name=l504 sig_type=std_logic lab=VSS}
-T {gate capacitance on BOOST_A, so the rise of SHIFT through M32 cannot kick it above AVDD} 2490 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1600 0 0 {name=M39 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1570 0 0 {name=l505 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2980 1600 2 0 {name=l506 sig_type=std_logic lab=BOOST_B}
-C {lab_pin.sym} 3020 1630 0 0 {name=l507 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020 1600 0 0 {name=l508 sig_type=std_logic lab=VSS}
-T {gate capacitance on BOOST_B, for the same reason} 3090 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1200 0 0 {name=M28 l=0.6u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 0 {name=l109 sig_type=std_logic lab=GATE_DOWN}
+C {lab_pin.sym} 2980 1200 2 0 {name=l110 sig_type=std_logic lab=DOWN_B}
+C {lab_pin.sym} 3020 1230 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 1200 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {drives the pull-down gates of eight units} 3090 1180 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ In the AVDD-first bench at the slow corner (`signoff sim signoff/runlad.toml sup
 
 ## Cause
 
-Not yet found. The waveform shows that the DVDD-present detector no longer holds the legs down while a latch is held high, and acts only once the latch is free to flip. Either the new leg lost the detector's direct hold on its drivers, or the bench's 10 ohm preset now overrides a hold that acts through the latch. In the second case the figure would come from the bench and not from the circuit.
+The mirrored leg driver dropped the DVDD-present detector's direct hold on the drivers. The first build's up request was a NAND of SHIFT and DVOK, so a latch held high could not turn the pull-up on while DVOK was low. The mirrored driver takes its up request from SHIFT and GATE_DOWN_B only, and relies on the latch presets (M11, M12) to pull the latch down. The bench's 10 ohm preset holds the latch high against M11 until 11 us, so the leg follows it. In a circuit without the bench's preset, M11 would pull the latch down as soon as DVOK_B rises, but the plan asks the detector to force every leg down, not only to preset the latch, so the circuit is at fault and not the bench.
 
 ## Fix
 
-Open. It belongs to the switch leg or to the supply benches, not to the output buffer.
+Open. Both driver halves need DVOK again: a third series device in the up request's NAND, and an OR of SHIFT_B with DVOK_B in the down request, ahead of the interlock. That slows the rise path against the fall path, so the sizes of the opposite-edge skew work (design note sw_leg_opposite_skew) must be trimmed again with it. Until then `supply_avdd_ramp` and `supply_dvdd_absent` stand in signoff/pending.
