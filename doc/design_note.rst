@@ -45,7 +45,7 @@ The process rates the thick-oxide gate to 3.3 V at 0.6 um (NMOS) and 0.5 um (PMO
 Gate drive
 ~~~~~~~~~~
 
-The decoder runs at DVDD and the switch gates must swing to AVDD, so each leg has its own level shifter. An HV NMOS has only about 0.24 V of overdrive at DVDD 1.08 V and -40 C, so the shifter's input devices are sg13_lv NMOS under sg13_hv cascodes whose gates sit at DVDD. A break-before-make driver makes sure that the pull-down and the pull-up are never on together. Its up and down halves mirror each other, so a rising and a falling leg on one edge take the same path and cross VREFB/2 close together (design note sw_leg_opposite_skew). The switches are eight unit cells (``sw_unit``) beside each driver. The pull-up is a transmission gate to VREFB, whose PMOS sits in an n-well tied to VREFB, so it has no body effect. A DVDD-present detector in the AVDD domain holds every leg down, and presets every shifter's latch to the pull-down state, while DVDD is below about 0.8 V.
+The decoder runs at DVDD and the switch gates must swing to AVDD, so each leg has its own level shifter. An HV NMOS has only about 0.24 V of overdrive at DVDD 1.08 V and -40 C, so the shifter's input devices are sg13_lv NMOS under sg13_hv cascodes whose gates sit at DVDD. A break-before-make driver makes sure that the pull-down and the pull-up are never on together. The switches are eight unit cells (``sw_unit``) beside each driver. The pull-up still turns on only after the level shifter's slow edge, so a rising leg lags the falling ones by about 1 ns (design note sw_leg_opposite_skew). The pull-up is a transmission gate to VREFB, whose PMOS sits in an n-well tied to VREFB, so it has no body effect. A DVDD-present detector in the AVDD domain holds every leg down, and presets every shifter's latch to the pull-down state, while DVDD is below about 0.8 V.
 
 Ladder by reciprocity
 ---------------------

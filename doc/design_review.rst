@@ -39,7 +39,7 @@ First review
      - The level shifter cannot flip at DVDD 1.08 V with AVDD 3.6 V at slow and -40 C.
      - serious
      - An sg13_lv input NMOS under an sg13_hv cascode gated by DVDD.
-     - ``benches/switch_leg.sp`` runs in CI at tt, slow and fast. The crossing itself (ss, -40 C, 3.6 V, 1.08 V) is a run outside CI, listed under ``corner_crossings`` until it is recorded.
+     - ``benches/switch_leg.sp`` runs in CI at tt, slow and fast. The crossing itself (ss, -40 C, 3.6 V, 1.08 V) is a run of ``make crossings`` (doc/crossings.md). Its first run, on the mirrored driver that was then set aside, showed the leg flipping (dead time 0.18 to 0.61 ns). It must run again on the kept driver (``corner_crossings``).
    * - 6
      - The stability list missed the reference buffer's heaviest loads and put the output buffer at code 0, and a wrapped phase passed.
      - serious
@@ -59,7 +59,7 @@ First review
      - The output buffer's bottom end at fast and 125 C, where its output device reaches triode and its input pair leaves saturation.
      - serious
      - Input pair's n-well on AVDD, and 50 mV of headroom on the output device at code 64 at fast.
-     - ``pm_outbuf`` and ``function`` rows at fast, which include code 64. The 3.0 V and 125 C crossing is listed under ``corner_crossings``.
+     - ``pm_outbuf`` and ``function`` rows at fast, which include code 64. The 3.0 V and 125 C crossing is a run of ``make crossings``: its first run gave 71.1 degrees and 83.8 dB for the output buffer at code 64 and a function error of 0.076 LSB (doc/crossings.md). It must run again on the kept leg driver (``corner_crossings``).
    * - 10
      - Settling closed only at typical.
      - serious
@@ -130,12 +130,12 @@ Review after the first build
      - At the midscale change VREFB, with about 0.25 pF on it, falls from 1.200 V to 0.83 V and stays 10 to 17 mV off for about 200 ns, because the reference buffer slews.
      - serious
      - A decoupling capacitor on VREFB in the core, with the reference buffer compensated for it and kept low in output impedance at high frequency.
-     - 25 pF of cmim on VREFB in the switch array, refbuf recompensated (crossover 7 to 9 MHz). ``pm_refbuf`` at every corner with the capacitor at every load code (66.8 to 74.3 degrees, signoff sim). The glitch bench prints VREFB's peak, 14.4 LSB at tt against 127 before (design notes refbuf_decoupling and sw_leg_opposite_skew).
+     - 25 pF of cmim on VREFB in the switch array, refbuf recompensated (crossover 7 to 9 MHz). ``pm_refbuf`` at every corner with the capacitor at every load code (66.8 to 74.3 degrees, signoff sim). The glitch bench prints VREFB's peak beside the glitch (design notes refbuf_decoupling and sw_leg_opposite_skew).
    * - 17
      - The six falling bit legs reach 0 V about 2 ns before the rising thermometer leg starts, and the skew row compares legs switching the same way only.
      - serious
      - Rising and falling leg ends cross VREFB/2 within 0.2 ns on one CLK edge.
-     - Mirrored leg driver and the row ``leg_skew_opposite`` of the switch-leg bench at every corner, with the bits switched opposite to the thermometer legs. It reads 0.139 and 0.182 ns at tt and slow and misses at fast with 0.233 ns, listed in signoff/pending (design note sw_leg_opposite_skew).
+     - The row ``leg_skew_opposite`` of the switch-leg bench at every corner, with the bits switched opposite to the thermometer legs. The kept driver misses it (1.13 ns at tt), and it stands in signoff/pending with the attempts recorded in design note sw_leg_opposite_skew.
    * - 18
      - The 63 linearity runs, each a DC sweep of 512 codes, made CI take 3014 s.
      - serious

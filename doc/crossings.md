@@ -1,6 +1,6 @@
 # Corner crossings
 
-The three corners of the sign-off (tt, slow and fast) pair process, supplies, temperature and passives in one fixed way. Outside CI, each block's shortest bench also runs at crossings that move one or more of these away from its corner. The crossings are not rows of the sign-off, and every figure below comes from the schematic netlists, not from the drawn core.
+The three corners of the sign-off (tt, slow and fast) pair process, supplies, temperature and passives in one fixed way. Outside CI, each block's shortest bench also runs at crossings that move one or more of these away from its corner. The crossings are not rows of the sign-off, and every figure below comes from the schematic netlists, not from the drawn core. Note that this first run used the mirrored leg driver, which was set aside afterwards (design note sw_leg_opposite_skew), so the switch-leg figures below do not describe the kept driver and the table must be run again.
 
 ## Crossings
 

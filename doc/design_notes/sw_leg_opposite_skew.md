@@ -4,11 +4,15 @@
 
 The first build's leg released the pull-down on the fast falling edge of the level shifter's latch and turned the pull-up on only after the slow rising edge, which comes through the weak 0.3 um by 2 um load. At the midscale change the six falling bit legs therefore crossed VREFB/2 about 2 ns before the rising thermometer leg, and VLAD sat some 37 mV low meanwhile. The skew row compared legs switching the same way only, so it passed.
 
-## Fix
+## Fix tried
 
-The driver is now a mirror of itself. The up request is a NAND of SHIFT and GATE_DOWN_B, the down request a NAND of SHIFT_B and GATE_UP_B, and each gate is driven by an inverter from its request. On either edge the old switch is released from the latch node that falls fast, and the new one waits for the node that rises, so both directions see the same number and kind of stages. A small boost (M32 to M35) speeds the latch's rising node once the opposite node has fallen. It is cut off by the new gate, so the input branch never fights it. MOS capacitors M38 and M39 hold the boost's middle nodes below AVDD + 50 mV when SHIFT's rise couples into them. The DVDD-present detector still acts through the latch presets (M11, M12), and the leg_wake row reads 64.03 LSB at slow (signoff sim, schematic).
+A mirrored driver was built. The up request was a NAND of SHIFT and GATE_DOWN_B, the down request a NAND of SHIFT_B and GATE_UP_B, and each gate was driven by an inverter from its request. On either edge the old switch was released from the latch node that falls fast, and the new one waited for the node that rises, so both directions saw the same number and kind of stages. A small boost sped the latch's rising node once the opposite node had fallen, and MOS capacitors held the boost's middle nodes below AVDD + 50 mV. Its figures are in the table below.
 
-The switches left the leg cell. Each leg has eight unit switches (`sw_unit`, one eighth of the old switch). Bits 0 to 4 use four real units and four dummy units whose LEG and VREFB are on VSS, so every driver sees the same gate load and the dummies put no charge into VREFB or the ladder. The switch-leg bench now switches the bits opposite to the thermometer legs and prints `skew_opposite_ns`, held by the row `leg_skew_opposite`.
+It was set aside before sign-off for two reasons. Its DC operating points at -40 C did not converge in the stability bench (gmin and source stepping failed at the first held code, and a run with the gate line GATE_DOWN_B also preset was stopped after 10 minutes), and offset at slow stalled the same way. It had also dropped the DVDD-present detector's gate on the up request, so a latch held high turned its leg on (design note legs_follow_woken_latches). The schematic is kept in this note's history (commit ffc874f).
+
+## What is kept
+
+The leg keeps the first build's driver, with its switches moved out into eight unit switches (`sw_unit`, one eighth of the old switch each). Bits 0 to 4 use four real units and four dummy units whose LEG and VREFB are on VSS, so every driver sees the same gate load and the dummies put no charge into VREFB or the ladder. The switch-leg bench now switches the bits opposite to the thermometer legs and prints `skew_opposite_ns`, held by the row `leg_skew_opposite`, which this driver misses (1.13 ns at tt, 0.88 at slow, 1.45 at fast). Because the bits now switch opposite to the thermometer legs, the same-direction row `leg_skew` compares the four-unit bits with bit 5 and misses too (0.276, 0.325 and 0.242 ns). Both rows stand in signoff/pending.
 
 ## Floor of the bit switches
 
@@ -35,10 +39,11 @@ All runs are the switch-leg bench on the schematic (`signoff sim signoff/runlad.
 | Same with the boost and stronger drivers | 0.09 / 0.30 / 0.22 | 49 / 53 / 50 | rise path slows more than the fall path at slow |
 | Mirrored driver, boost without capacitors | 0.11 / 0.14 / 0.18 (sweep) | up to 150 at slow on the boost nodes | boost nodes float |
 | Mirrored driver, 4 um boost capacitors | 0.108 / broken / 0.180 | 38 / / 35 | at slow the falling bit 5 leg bounces through VREFB/2 three times |
-| Mirrored driver, 3 um boost capacitors (kept) | 0.139 / 0.182 / 0.233 | 55 / 65 / 47 | two rows missed, listed |
+| Mirrored driver, 3 um boost capacitors | 0.139 / 0.182 / 0.233 | 55 / 65 / 47 | operating points at -40 C fail in the stability bench, set aside |
+| First build's driver with unit switches (kept) | 1.13 / 0.88 / 1.45 | 37 / 45 / 43 | converges everywhere, skew rows missed |
 
-The kept sizing misses `leg_skew_opposite` at fast and `leg_overshoot` at tt and slow, both by a small margin, and both stay in signoff/pending. The overshoot is on UP_B. The remaining skew is the four-unit legs' lag plus a drift of about 0.1 ns between the rise and fall paths over corners, since the pull-up needs GATE_UP about VREFB/2 higher than the pull-down needs GATE_DOWN.
+The next attempt is the mirrored driver with DVOK in both halves and presets for every node of its stacks, so that the DC benches can hold its latches at -40 C. What limits it after that is the four-unit legs' lag plus a drift of about 0.1 ns between the rise and fall paths over corners, since the pull-up needs GATE_UP about VREFB/2 higher than the pull-down needs GATE_DOWN.
 
 ## Glitch after the change
 
-With this leg, the 25 pF VREFB capacitor and the recompensated reference buffer, the midscale glitch reads 262.6 pV s at tt against 720.8 pV s for the first build (glitch bench, schematic, reference launched when the legs switch). VREFB peaks at 14.4 LSB with a 382 pV s lobe, against 127 LSB and 1222 pV s before the capacitor. What is left is the VREFB lobe (the legs' charge and the 39 uA midscale load step against the buffer's output impedance at tens of MHz), the ladder's own RC between the bit legs and the thermometer leg, and the remaining leg timing. The 5 pV s stretch row would need legs within about 20 ps, each bit advanced by its ladder delay, and a few ohms of reference impedance up to 50 MHz.
+With the 25 pF VREFB capacitor and the recompensated reference buffer on the first build's leg, the midscale glitch read 396.2 pV s at tt (glitch bench, schematic, before the unit switches). With the mirrored driver it read 262.6 pV s at tt, VREFB peaking at 14.4 LSB with a 382 pV s lobe, against 127 LSB and 1222 pV s before the capacitor. What is left is the VREFB lobe (the legs' charge and the 39 uA midscale load step against the buffer's output impedance at tens of MHz), the ladder's own RC between the bit legs and the thermometer leg, and the leg timing, which with the kept driver is still about 1 ns between rising and falling legs. The 5 pV s stretch row would need legs within about 20 ps, each bit advanced by its ladder delay, and a few ohms of reference impedance up to 50 MHz.
