@@ -39,35 +39,38 @@ The converter is a segmented R-2R ladder: the three MSBs drive seven equal therm
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/runlad.toml` of one `.ci/run` on a clean clone (run on 25 December 2026; the sign-off's spec step took 923 s; its table is build/signoff/runlad/spec/table.md, which is not committed) on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout: the core is not drawn yet. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C).
+Every figure below comes from the `signoff run signoff/runlad.toml` of one `.ci/run` on a clean clone of commit 397fcc3 (25 December 2026; spec step 1225 s; its table is build/signoff/runlad/spec/table.md, which is not committed), on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout: the core's legs are not drawn yet. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C).
 
-| Row | Limit | Typical | Worst | Where |
+| Row | Limit | Least | Worst | Where |
 |---|---|---|---|---|
-| Whole converter, written codes (function_typ) | at most 1.5 LSB | 0.025 LSB | 0.073 LSB | fast |
-| DNL, codes 16 to 511, from the 56 segment weights | at most 0.5 LSB | 0.013 LSB | 0.030 LSB | slow |
-| DNL, 20 mismatch samples at each corner, from the segment weights | at most 0.5 LSB | | 0.143 LSB | slow, sample 3 |
-| INL, endpoint fit, from the segment weights | at most 1 LSB | 0.015 LSB | 0.055 LSB | fast |
-| INL, 20 mismatch samples at each corner, from the segment weights | at most 1 LSB | | 0.226 LSB | slow, sample 8 |
-| DNL of the full 512-code sweep (linearity_sweep) | at most 0.5 LSB | 0.0037 LSB | 0.020 LSB | fast |
-| INL of the full 512-code sweep (linearity_sweep) | at most 1 LSB | 0.0096 LSB | 0.046 LSB | slow |
-| Sweep against segment weights, DNL(k) apart | at most 0.05 LSB | 0.0095 LSB | 0.021 LSB | fast |
-| Sweep against segment weights, INL(k) apart | at most 0.1 LSB | 0.011 LSB | 0.024 LSB | fast |
-| VREFB current peak outside the supply bench's codes | at most 0 uA | 0 uA | 0 uA | every corner; peak 199.9 uA at code 235, tt |
-| Output buffer offset, 30 samples | within 5 mV | -0.055 mV | -2.85 mV | tt, sample 25 |
-| Settling, 64 to 511 into 10 pF | at most 2 us | 0.46 us | 0.57 us | slow |
-| Reference buffer phase margin | at least 55 deg | 76.8 deg | 73.1 deg | fast |
-| Output buffer phase margin | at least 55 deg | 72.3 deg | 70.1 deg | fast |
-| Start-up after a 10 us ramp | at most 5 us | 0.098 us | 0.128 us | slow |
-| Supply current, worst code | at most 0.8 mA | 0.449 mA | | tt only |
-| Midscale glitch impulse (stretch) | at most 5 pV s | 720.8 pV s | 735.2 pV s | fast, missed |
+| Whole converter, written codes | at most 1.5 LSB | 0.025 LSB | 0.055 LSB | slow |
+| DNL, codes 16 to 511, from the 56 segment weights | at most 0.5 LSB | 0.0046 LSB | 0.032 LSB | fast |
+| DNL, 20 mismatch samples at each corner | at most 0.5 LSB | 0.041 LSB | 0.213 LSB | fast, sample 19 |
+| INL, endpoint fit, from the segment weights | at most 1 LSB | 0.016 LSB | 0.060 LSB | fast |
+| INL, 20 mismatch samples at each corner | at most 1 LSB | 0.050 LSB | 0.247 LSB | fast, sample 15 |
+| DNL of the full 512-code sweep | at most 0.5 LSB | 0.0023 LSB | 0.023 LSB | fast |
+| INL of the full 512-code sweep | at most 1 LSB | 0.013 LSB | 0.053 LSB | fast |
+| Sweep against segment weights, DNL(k) and INL(k) apart | 0.05 and 0.1 LSB | | 0.016 LSB | fast |
+| Output buffer offset, 30 samples at tt | within 5 mV | -1.40 mV | 2.24 mV | tt, sample 24 |
+| Settling, 64 to 511 into 10 pF | at most 2 us | 0.37 us | 0.60 us | slow |
+| Reference buffer phase margin, 25 pF on VREFB | at least 55 deg | 74.2 deg | 67.2 deg | fast |
+| Output buffer phase margin | at least 55 deg | 73.6 deg | 70.2 deg | fast |
+| Start-up after a 10 us ramp | at most 5 us | 0.030 us | 0.038 us | slow |
+| Supply current, worst code | at most 0.8 mA | 0.532 mA | | tt only |
+| Midscale glitch impulse (stretch) | at most 5 pV s | 391.4 pV s | 445.6 pV s | fast, missed |
 | Switch on-resistance, pull-up and pull-down | at most 100 ohm | 36.6 and 39.1 ohm | | tt only |
-| Pull-up against pull-down | at most 10 ohm | 2.5 ohm | 7.9 ohm | fast |
-| Dead time | 0 to 1 ns | 0.32 to 0.40 ns | 0.45 ns | slow |
-| Leg-to-leg skew | at most 0.2 ns | 0.010 ns | 0.012 ns | fast |
-| Device voltage above AVDD | at most 50 mV | 36 mV | 41 mV | fast |
-| VLAD while DVDD ramps, latches woken high | at most 64.5 LSB | 64.07 LSB | 64.10 LSB | slow |
+| Pull-up against pull-down | at most 10 ohm | 2.5 ohm | 7.7 ohm | fast |
+| Dead time | 0 to 1 ns | 0.32 ns | 0.63 ns | slow |
+| Leg-to-leg skew, same direction | at most 0.2 ns | 0.242 ns | 0.325 ns | slow, missed |
+| Rising against falling legs | at most 0.2 ns | 0.88 ns | 1.45 ns | fast, missed |
+| Device voltage above AVDD | at most 50 mV | 37 mV | 45 mV | slow |
+| VLAD while DVDD ramps, latches woken high | at most 64.5 LSB | 64.05 LSB | 64.07 LSB | tt |
+| VOUT while AVDD ramps, latches held high | at most 64.5 LSB | | 94.9 LSB | slow, missed |
+| VOUT with AVDD up and DVDD absent | at most 64.5 LSB | | 1.8 LSB | slow |
+| VOUT during a 1 us DVDD dip to 0.5 V | at most 64.5 LSB | 3.5 LSB | 4.7 LSB | fast |
+| Restart after a 10 us AVDD brown-out to 1.0 V | at most 5 us | | 0.13 us | slow |
 
-The glitch row is a stretch row and is not met. The rows of the full sweep, its agreement with the segment weights and the VREFB current's peak are the project's own, in `signoff/runlad.toml`. The model, the logic bench and the decoder's flow are not built yet, so their rows are not measured. They stand in `signoff/pending` with every other open item.
+The glitch row is a stretch row and is not met. The two skew rows and the AVDD-ramp row are missed and listed in `signoff/pending` with their reasons. The rows of the full sweep, its agreement with the segment weights and the VREFB current's peak are the project's own, in `signoff/runlad.toml`. The model, the logic bench and the decoder's flow are not built yet, so their rows are not measured. They stand in `signoff/pending` with every other open item.
 
 ## Building and checking
 
@@ -78,7 +81,7 @@ You need the machine's EDA tools (ngspice, xschem, Yosys, the IHP SG13G2 PDK und
 | `make` | netlists the schematics, maps the decoder and runs the whole converter at typical (`signoff sim signoff/runlad.toml function --corner tt`) |
 | `make check` | runs the measurement's own tests (`tests/meas.test`, tcltest) and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. On a clean clone of main (25 December 2026, 8 cores) it took 1005 s, of which the sign-off's spec step took 923 s and its planted faults 76 s. The runs of each bench in that CI run, each on one thread, took (wall time of each run folder, summed; eight runs share the cores, so a run takes longer than it would alone):
+`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. On a clean clone of commit 22adf04 (25 December 2026, 8 cores) it took 1005 s, of which the sign-off's spec step took 923 s and its planted faults 76 s. A clean-clone run of commit 397fcc3, which adds the supply sequences, two planted faults and the drawn core's configuration, took 1225 s in its spec step, but its faults step had not ended 30 minutes after the start (the planted copy without the output buffer's bias held its stability run at slow in a failing operating point), so its CI time is not known. The runs of each bench in the run of 22adf04, each on one thread, took (wall time of each run folder, summed; eight runs share the cores, so a run takes longer than it would alone):
 
 | Bench | Runs | Summed | Longest run |
 |---|---|---|---|
