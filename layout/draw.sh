@@ -12,42 +12,38 @@ picture=${2:-}
 root=$(cd "$(dirname "$0")/.." && pwd)
 pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 python=${PYTHON_EXE:-python3}
+
+# Run one Magic script from the output folder, so that its scratch files land there
+run_magic() {
+    script=$1
+    log=$2
+    if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
+            -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
+            "$root/layout/$script.tcl" </dev/null >"$log" 2>&1); then
+        grep "^$script" "$out/$log" >&2 || true
+        echo "draw.sh: Magic failed on layout/$script.tcl" >&2
+        exit 1
+    fi
+}
+
 mkdir -p "$out"
 rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
     "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds"
 
 # Draw the unit switch and the leg switches, checked as cells of their own until the legs place them
 echo "draw.sh: drawing sw_unit, leg_switch_8 and leg_switch_4 with Magic (log in $out/sw_unit.log)"
-if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
-        -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
-        "$root/layout/sw_unit.tcl" </dev/null >sw_unit.log 2>&1); then
-    grep "^sw_unit" "$out/sw_unit.log" >&2 || true
-    echo "draw.sh: Magic failed on layout/sw_unit.tcl" >&2
-    exit 1
-fi
+run_magic sw_unit sw_unit.log
 for cell in sw_unit leg_switch_8 leg_switch_4; do
     test -s "$out/$cell.gds" || { echo "draw.sh: Magic wrote no GDS for $cell" >&2; exit 1; }
 done
 
 # Place the leg driver's devices, not yet wired and so not checked
 echo "draw.sh: placing sw_leg with Magic (log in $out/sw_leg.log)"
-if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
-        -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
-        "$root/layout/sw_leg.tcl" </dev/null >sw_leg.log 2>&1); then
-    grep "^sw_leg" "$out/sw_leg.log" >&2 || true
-    echo "draw.sh: Magic failed on layout/sw_leg.tcl" >&2
-    exit 1
-fi
+run_magic sw_leg sw_leg.log
 
-# Draw in Magic, from the output folder so that its scratch files land there
+# Draw the core
 echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"
-if ! (cd "$out" && RUNLAD_LAYOUT_DIR="$PWD" magic -dnull -noconsole \
-        -rcfile "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" \
-        "$root/layout/runlad_core.tcl" </dev/null >magic.log 2>&1); then
-    grep "^runlad_core" "$out/magic.log" >&2 || true
-    echo "draw.sh: Magic failed on layout/runlad_core.tcl" >&2
-    exit 1
-fi
+run_magic runlad_core magic.log
 test -s "$out/runlad_core.figures" || { echo "draw.sh: Magic wrote no figures" >&2; exit 1; }
 test -s "$out/runlad_core_magic.gds" || { echo "draw.sh: Magic wrote no GDS" >&2; exit 1; }
 

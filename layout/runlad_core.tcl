@@ -2,14 +2,7 @@
 
 if {[catch {
 
-# Find the project and the output folder
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(RUNLAD_LAYOUT_DIR)]} {
-    set out [file normalize $env(RUNLAD_LAYOUT_DIR)]
-} else {
-    set out [file join $root build layout]
-}
-file mkdir $out
+source [file join [file dirname [info script]] setup.tcl]
 source [file join $root xschem ladder_table.tcl]
 puts "runlad_core: drawing into $out"
 
@@ -60,9 +53,6 @@ set figures {}
 set ties {}
 
 # Round to the 5 nm grid
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
 
 # Point the box at a rectangle given in um
 proc at {x1 y1 x2 y2} {

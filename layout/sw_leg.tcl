@@ -2,19 +2,8 @@
 
 if {[catch {
 
-# Find the output folder
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(RUNLAD_LAYOUT_DIR)]} {
-    set out [file normalize $env(RUNLAD_LAYOUT_DIR)]
-} else {
-    set out [file join $root build layout]
-}
-file mkdir $out
+source [file join [file dirname [info script]] setup.tcl]
 puts "sw_leg: placing into $out"
-
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
 
 # Set the column, which the switch column leaves free in a slot
 set column_width 11.0

@@ -2,19 +2,8 @@
 
 if {[catch {
 
-# Find the output folder
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(RUNLAD_LAYOUT_DIR)]} {
-    set out [file normalize $env(RUNLAD_LAYOUT_DIR)]
-} else {
-    set out [file join $root build layout]
-}
-file mkdir $out
+source [file join [file dirname [info script]] setup.tcl]
 puts "sw_unit: drawing into $out"
-
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
 
 proc at {x1 y1 x2 y2} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
