@@ -108,11 +108,19 @@ generated-test:
 	done
 	@echo "generated files: 3 passed, 0 failed"
 
+# Run the configurations side by side, since the core's checks leave most cores idle
 signoff: netlists layout
-	@for config in $(CONFIGS); do \
+	@pids=""; for config in $(CONFIGS); do \
+		log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+		echo "signoff run $$config (log in $$log)"; \
+		signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

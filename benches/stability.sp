@@ -45,23 +45,37 @@ foreach step 0 127 126 128 255 205 256 281 383 384 511 469
 * Newton from zero cannot set the level-shifter latches on its own
   let held = ($step - 0.125) / 1000
   let free = $step / 1000
+* Deselect the transient operating point after each source (zero times; the
+* first three flags keep Newton, gmin and source stepping on), because on a
+* circuit whose op fails it can run for most of an hour, and no good run needs it
   shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp - plain.sp $&held
   source plain.sp
+  optran 1 1 1 0 0 0
   op
   wrnodev held.ic
   shell tclsh $ROOT/benches/seed_nodeset.tcl run.sp held.ic seeded.sp $&free
   source seeded.sp
+  optran 1 1 1 0 0 0
   op
+
+* Read the point, with a failed op left reading as dead
+* A failed op makes no plot, so these presets in const are then what is read
+  let code_now = -1
+  let ref_error = 1000
+  let out_error = 1000
+  let preset_now = 1
   let code_now = v(code)
-  set code = "$&code_now"
   let lsb = v(vrefin) / 512
   let ref_error = abs(v(vrefb) - v(vrefin)) / lsb
-  let out_error = abs(v(vlad) - $code * lsb) / lsb
-  let dead = (ref_error gt 1) + (out_error gt 4) + (v(preset_on) ne 0) + (code_now ne $wanted)
+  let out_error = abs(v(vlad) - code_now * lsb) / lsb
+  let preset_now = v(preset_on)
+  set code = "$&code_now"
+  let dead = (ref_error gt 1) + (out_error gt 4) + (preset_now ne 0) + (code_now ne $wanted)
   if dead > 0
     echo "dead at code $code, meant to be $wanted: VREFB off by $&ref_error LSB, VLAD off by $&out_error LSB"
     let count = $failures + 1
     set failures = "$&count"
+    break
   end
 
 * Reference buffer over 0, 64 ... 448, 511, 235 and 277, output buffer over 64, 65, 128 ... 448 and 511

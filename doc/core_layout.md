@@ -36,6 +36,17 @@ The script prints the figures of its own geometry, at the process specification'
 
 The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. Note that the tie distance is taken over the empty leg slots as if they were N+, until the leg cells bring their own.
 
+### Linearity with the wiring added
+
+The printed resistances were added once to the linearity bench, outside sign-off: each leg's figure in series between its switch and its ladder pin, and the bridge figure between RBR5 and VLAD. The runs are scratch copies of the `linearity` deck (`signoff sim signoff/runlad.toml linearity --corner tt`, nominal, schematic leaves), with the figures of the layout at commit 0d0b88e, and the slow copy takes the slow corner's model lines. The wires are at typical sheet resistance in both.
+
+| Corner | DNL without wiring | DNL with wiring | INL without wiring | INL with wiring |
+|---|---|---|---|---|
+| tt | 0.0046 LSB | 0.0052 LSB | 0.0155 LSB | 0.0162 LSB |
+| slow | 0.0120 LSB | 0.0130 LSB | 0.0167 LSB | 0.0179 LSB |
+
+The wiring adds about 0.001 LSB of DNL and INL. The leg row is being redrawn for the leg cells, so the figures must be printed again after it, and the run repeated if they move by more than a few tenths of an ohm.
+
 ## Building and checking
 
 | Command | Result |
