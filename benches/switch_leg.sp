@@ -207,7 +207,7 @@ foreach leg $legs term
     let peak = max(peak, vecmax(v(xsw.{$net}_{$leg}) - v(avdd)) + avdd_level)
   end
 end
-foreach net xsw.sense xsw.hyst xsw.det_a xsw.det_b xsw.dvok dvdd code therm0 bin0 leg_t0 leg_term
+foreach net xsw.xdet.sense xsw.xdet.hyst xsw.xdet.det_a xsw.xdet.det_b xsw.dvok dvdd code therm0 bin0 leg_t0 leg_term
   let peak = max(peak, vecmax(v({$net}) - v(avdd)) + avdd_level)
 end
 let overshoot = peak - avdd_level
