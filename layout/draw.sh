@@ -2,7 +2,7 @@
 # Runlad core drawing
 #
 # Usage: layout/draw.sh OUTPUT_DIR [PICTURE]
-# Draws the unit switch, the two leg switches and the core with Magic,
+# Draws the unit switch, the two leg switches, the detector and the core with Magic,
 # prints the core's wiring figures and writes a GDS of each cell, the
 # core's with the EXTBlock layer that Magic leaves out.
 set -eu
@@ -28,7 +28,7 @@ run_magic() {
 
 mkdir -p "$out"
 rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
-    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds"
+    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds" "$out/dvdd_detect.gds"
 
 # Draw the unit switch and the leg switches, checked as cells of their own until the legs place them
 echo "draw.sh: drawing sw_unit, leg_switch_8 and leg_switch_4 with Magic (log in $out/sw_unit.log)"
@@ -40,6 +40,11 @@ done
 # Place the leg driver's devices, not yet wired and so not checked
 echo "draw.sh: placing sw_leg with Magic (log in $out/sw_leg.log)"
 run_magic sw_leg sw_leg.log
+
+# Draw the DVDD-present detector, which the core places in its leg row
+echo "draw.sh: drawing dvdd_detect with Magic (log in $out/dvdd_detect.log)"
+run_magic dvdd_detect dvdd_detect.log
+test -s "$out/dvdd_detect.gds" || { echo "draw.sh: Magic wrote no GDS for dvdd_detect" >&2; exit 1; }
 
 # Draw the core
 echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"
