@@ -1,5 +1,6 @@
 """Runlad core GDS finishing and picture."""
 
+import os
 import sys
 
 import klayout.db as db
@@ -8,6 +9,9 @@ import klayout.lay as lay
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
 
 
 def add_extblock(layout):
@@ -21,6 +25,36 @@ def add_extblock(layout):
     block = bodies.sized(200)  # 0.2 um in the 1 nm database unit, above the 0.18 um rule
     top.shapes(layout.layer(*EXTBLOCK)).insert(block.merged())
     return bodies.count()
+
+
+def tie_distance(layout):
+    """Give the largest distance in um from N+ Activ outside NWell to a substrate tie, to 0.1 um."""
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    activ, psd, nwell = region(ACTIV), region(PSD), region(NWELL)
+    nplus = (activ - psd) - nwell
+    ties = (activ & psd) - nwell
+    if nplus.is_empty():
+        raise SystemExit("finish_gds: no N+ area outside NWell to measure")
+    if ties.is_empty():
+        raise SystemExit("finish_gds: no substrate tie found")
+
+    # Grow the ties until they cover every N+ area, in 0.1 um steps after a 1 um search
+    def covered(um):
+        return (nplus - ties.sized(int(round(um * 1000)))).is_empty()
+
+    coarse = 1
+    while not covered(coarse):
+        coarse += 1
+        if coarse > 100:
+            raise SystemExit("finish_gds: an N+ area lies over 100 um from any tie")
+    fine = coarse - 1.0
+    while not covered(fine):
+        fine += 0.1
+    return fine, nplus.count()
 
 
 def picture(gds, path, lyp):
@@ -42,6 +76,12 @@ def main():
     layout.read(source)
     count = add_extblock(layout)
     print(f"finish_gds: EXTBlock over {count} rppd bodies")
+
+    # Add the tie distance, measured over every placed cell's own N+, to the script's figures
+    distance, areas = tie_distance(layout)
+    print(f"finish_gds: {areas} N+ areas, each within {distance:.1f} um of a substrate tie")
+    with open(os.path.join(os.path.dirname(target), "runlad_core.figures"), "a") as figures:
+        figures.write(f"tie_distance_um = {distance:.4g}\n")
     layout.write(target)
     print(f"finish_gds: wrote {target}")
     if len(sys.argv) > 4:

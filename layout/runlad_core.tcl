@@ -9,8 +9,8 @@ puts "runlad_core: drawing into $out"
 # Set the floor plan, in um
 set leg_pitch 25.0
 set column [expr {$leg_pitch / 2.0}]
-set slot_height 46.0
-set rail_width 20.0
+set slot_height 100.0
+set cell_half 12.1
 set tie_width 0.8
 set cap_side 75.0
 set cap_count 3
@@ -195,10 +195,22 @@ proc slot_x {index} {
     return [expr {$leg_pitch * ($index + 1)}]
 }
 
-# Start the top cell
+# Read the leg cells and the detector, kept as written when the core's GDS goes out
 drc off
 snap internal
 units microns
+set leg_dir [expr {[info exists env(RUNLAD_LEG_DIR)] ? [file normalize $env(RUNLAD_LEG_DIR)] : $out}]
+gds readonly true
+foreach {cell folder} [list leg_cell_8 $leg_dir leg_cell_4 $leg_dir dvdd_detect $out] {
+    set file [file join $folder $cell.gds]
+    if {![file exists $file]} {
+        error "no GDS of $cell at $file"
+    }
+    gds read $file
+}
+gds readonly false
+
+# Start the top cell
 load runlad_core
 set unit_lengths {}
 foreach entry [ladder_units] {
@@ -414,7 +426,8 @@ dict for {leg slot} $slot_of_leg {
     # Stack the pin from metal1 to metal5, the leg cell meeting it on metal2
     set pin [stack {metal1 metal2 metal3 metal4 metal5} [expr {$x - $pin_half}] $pin_y0 [expr {$x + $pin_half}] $pin_y1]
     set ohm [expr {$ohm + [dict get $pin via2] + [dict get $pin via3]}]
-    port_label LEG_$leg metal2 [expr {$x - $pin_half}] $pin_y0 [expr {$x + $pin_half}] $pin_y1
+    at [expr {$x - $pin_half}] $pin_y0 [expr {$x + $pin_half}] $pin_y1
+    label LEG_$leg c metal2
     dict set leg_side $leg $ohm
 }
 
@@ -453,6 +466,7 @@ charge bridge_ohm [run_ohm {metal2 metal3} [expr {$tap_x - $centre_x}] [expr {$b
 
 # Draw the tie grid of the leg row
 puts "runlad_core: drawing the leg row, its ties and rails"
+set cell_straps {DVDD {2.0 4.0} DVOK {5.0 6.0} VSS {8.0 20.0} VREFB {24.0 36.0} AVDD {86.0 90.0}}
 set row_x1 [expr {[slot_x 0] - $leg_pitch / 2.0 - $tie_width / 2.0}]
 set row_x2 [expr {[slot_x 16] + $leg_pitch / 2.0 + $tie_width / 2.0}]
 tie $row_x1 $tie_bottom_y $row_x2 [expr {$tie_bottom_y + $tie_width}]
@@ -463,32 +477,87 @@ for {set boundary 0} {$boundary <= 17} {incr boundary} {
         [expr {$x + $tie_width / 2.0}] $tie_top_y
 }
 
-# Draw the rails on TopMetal2 over the leg cells
-set vrefb_rail [list [expr {$slot_y0 + 0.5}] [expr {$slot_y0 + 0.5 + $rail_width}]]
-set vss_rail [list [expr {$slot_y0 + 5.5 + $rail_width}] [expr {$slot_y0 + 5.5 + 2 * $rail_width}]]
-if {[lindex $vss_rail 1] > $slot_y1} {
-    error "the rails do not fit over a slot of $slot_height um"
+# Place the leg cells in their legs' slots and the detector in the free slot P1
+puts "runlad_core: placing 14 leg cells and dvdd_detect"
+set detector_slot [lsearch $slots P1]
+set crossing_slots [list [lsearch $slots P3] [lsearch $slots P2]]
+set cell_slots [dict create $detector_slot dvdd_detect]
+dict for {leg slot} $slot_of_leg {
+    dict set cell_slots $slot [expr {[string match {B[0-4]} $leg] ? "leg_cell_4" : "leg_cell_8"}]
 }
-rect metal7 0 [lindex $vrefb_rail 0] $width [lindex $vrefb_rail 1]
-rect metal7 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
-port_label VSS metal7 [expr {$width - 1.0}] [lindex $vss_rail 0] $width [lindex $vss_rail 1]
-at 0 [lindex $vss_rail 0] 1.0 [lindex $vss_rail 1]
+dict for {slot cell} $cell_slots {
+    at [expr {[slot_x $slot] - $cell_half}] $slot_y0 [expr {[slot_x $slot] - $cell_half}] $slot_y0
+    getcell $cell child 0 0
+    select clear
+}
+
+# Join the cells' Metal5 straps across the gaps, and bring DVDD and AVDD out to both edges
+set row_left [expr {[slot_x 0] - $cell_half}]
+set row_right [expr {[slot_x 16] + $cell_half}]
+foreach {net x1 x2} [list DVDD 0 $width DVOK $row_left $row_right VSS $row_left $row_right AVDD 0 $width] {
+    lassign [dict get $cell_straps $net] y1 y2
+    rect metal5 $x1 [expr {$slot_y0 + $y1}] $x2 [expr {$slot_y0 + $y2}]
+}
+lassign [dict get $cell_straps VREFB] y1 y2
+rect metal5 $row_left [expr {$slot_y0 + $y1}] [expr {[slot_x [expr {$detector_slot - 1}]] + $cell_half}] [expr {$slot_y0 + $y2}]
+rect metal5 [expr {[slot_x [expr {$detector_slot + 1}]] - $cell_half}] [expr {$slot_y0 + $y1}] $row_right [expr {$slot_y0 + $y2}]
+foreach net {DVDD AVDD} {
+    lassign [dict get $cell_straps $net] y1 y2
+    port_label $net metal5 0 [expr {$slot_y0 + $y1}] 1.0 [expr {$slot_y0 + $y2}]
+    at [expr {$width - 1.0}] [expr {$slot_y0 + $y1}] $width [expr {$slot_y0 + $y2}]
+    label $net c metal5
+}
+
+# Draw the rails on TopMetal2 over the VSS and VREFB straps, 5 um apart
+set vss_rail [list [expr {$slot_y0 + 8.0}] [expr {$slot_y0 + 19.5}]]
+set vrefb_rail [list [expr {$slot_y0 + 24.5}] [expr {$slot_y0 + 54.0}]]
+lassign $vss_rail vss_y0 vss_y1
+lassign $vrefb_rail vrefb_y0 vrefb_y1
+rect metal7 0 $vss_y0 $width $vss_y1
+rect metal7 0 $vrefb_y0 $width $vrefb_y1
+port_label VSS metal7 [expr {$width - 1.0}] $vss_y0 $width $vss_y1
+at 0 $vss_y0 1.0 $vss_y1
 label VSS c metal7
 
-# Tie the grid and the capacitor's bottom plate to VSS in the empty slot P2
+# Stack every cell's VSS strap, and every leg's VREFB strap, up to its rail
+dict for {slot cell} $cell_slots {
+    set x [slot_x $slot]
+    stack {metal5 metal6 metal7} [expr {$x - $pin_half}] [expr {$vss_y0 + 0.5}] [expr {$x + $pin_half}] $vss_y1
+    if {$cell ne "dvdd_detect"} {
+        stack {metal5 metal6 metal7} [expr {$x - $pin_half}] $vrefb_y0 [expr {$x + $pin_half}] [expr {$slot_y0 + 35.5}]
+    }
+}
+
+# Tie the grid to the VSS strap in the empty slot P2
 set vss_slot [lsearch $slots P2]
 set vss_x [slot_x $vss_slot]
-lassign $vss_rail vss_y0 vss_y1
-rect metal1 [expr {$vss_x - $leg_pitch / 2.0 - $tie_width / 2.0}] $vss_y0 \
-    [expr {$vss_x + $leg_pitch / 2.0 + $tie_width / 2.0}] $vss_y1
-stack {metal1 metal2 metal3 metal4 metal5 metal6} [expr {$vss_x - 10.0}] $vss_y0 [expr {$vss_x + 10.0}] $vss_y1
-via via6 [expr {$vss_x - 10.0}] $vss_y0 [expr {$vss_x + 10.0}] $vss_y1
+lassign [dict get $cell_straps VSS] y1 y2
+rect metal1 [expr {$vss_x - $leg_pitch / 2.0 - $tie_width / 2.0}] [expr {$slot_y0 + $y1}] \
+    [expr {$vss_x + $leg_pitch / 2.0 + $tie_width / 2.0}] [expr {$slot_y0 + $y2}]
+stack {metal1 metal2 metal3 metal4 metal5} [expr {$vss_x - 10.0}] [expr {$vss_y0 + 0.5}] [expr {$vss_x + 10.0}] $vss_y1
 
-# Place the VREFB capacitor below the leg row, under the feed of the VREFB rail
+# Run the switch lines on Metal2 from each leg's IN pad to its port on the bottom edge
+puts "runlad_core: running the 13 switch lines to the bottom edge"
+set line_names {T0 THERM0 T1 THERM1 T2 THERM2 T3 THERM3 T4 THERM4 T5 THERM5 T6 THERM6
+    B0 BIN0 B1 BIN1 B2 BIN2 B3 BIN3 B4 BIN4 B5 BIN5}
+dict for {leg port} $line_names {
+    set x [slot_x [dict get $slot_of_leg $leg]]
+    rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$slot_y0 + 1.0}]
+    port_label $port metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
+}
+
+# Pull the termination leg's IN down to the tie stripe below the row
+set x [slot_x [dict get $slot_of_leg TERM]]
+rect metal2 [expr {$x - 0.5}] $tie_bottom_y [expr {$x + 0.5}] [expr {$slot_y0 + 1.0}]
+via via1 [expr {$x - 0.5}] $tie_bottom_y [expr {$x + 0.5}] [expr {$tie_bottom_y + $tie_width}]
+
+# Place the VREFB capacitor below the leg row
 puts "runlad_core: placing the VREFB capacitor"
 set cap_pitch [expr {$cap_side + 1.8}]
 set strips {}
 set cap_x0 [expr {$centre_x - $cap_count * $cap_pitch / 2.0 + 0.3}]
+set bus [list [expr {$slot_y0 - 17.0}] [expr {$vss_y0 - 5.0}]]
+lassign $bus feed_y0 feed_y1
 for {set index 0} {$index < $cap_count} {incr index} {
     set x [expr {$cap_x0 + $index * $cap_pitch}]
     at $x $cap_y0 $x $cap_y0
@@ -502,60 +571,59 @@ for {set index 0} {$index < $cap_count} {incr index} {
 
     # Feed each top plate with its own TopMetal2 strip, kept under the 30 um slit width
     set strip_x [expr {$x + ($cap_side + 1.2) / 2.0}]
-    rect metal7 [expr {$strip_x - $strip_half}] $cap_y0 [expr {$strip_x + $strip_half}] [lindex $vrefb_rail 1]
+    rect metal7 [expr {$strip_x - $strip_half}] $cap_y0 [expr {$strip_x + $strip_half}] $feed_y1
     via via6 [expr {$strip_x - $strip_half}] [expr {$cap_y0 + 1.3}] [expr {$strip_x + $strip_half}] [expr {$cap_y1 - 1.3}]
     lappend strips $strip_x
 }
 
-# Join the bottom plates, whose own plates lie under this rectangle, and tie them to VSS
+# Join the bottom plates, whose own plates lie under this rectangle
 set cap_x1 [expr {$cap_x0 + ($cap_count - 1) * $cap_pitch + $cap_side + 1.2}]
 rect metal5 $cap_x0 $cap_y0 $cap_x1 $cap_y1
-rect metal5 [expr {$vss_x - 5.0}] $cap_y0 [expr {$vss_x + 5.0}] $vss_y1
 if {$vss_x + 5.0 > $cap_x1} {
     error "the VSS tab at x = $vss_x misses the capacitor"
 }
+
+# Tie the bottom plates to the VSS strap in slot P2, under the DVDD and DVOK straps on Metal4
+rect metal5 [expr {$vss_x - 5.0}] $cap_y0 [expr {$vss_x + 5.0}] [expr {$slot_y0 + 1.0}]
+rect metal4 [expr {$vss_x - 5.0}] [expr {$slot_y0 - 2.0}] [expr {$vss_x + 5.0}] [expr {$vss_y0 + 2.0}]
+via via4 [expr {$vss_x - 5.0}] [expr {$slot_y0 - 2.0}] [expr {$vss_x + 5.0}] [expr {$slot_y0 + 1.0}]
 set feed_x [lindex $strips [expr {($cap_count - 1) / 2}]]
 port_label VREFB metal7 [expr {$feed_x - $strip_half}] $cap_y0 [expr {$feed_x + $strip_half}] [expr {$cap_y0 + 2.0}]
 
-# Give the rails' drop at 0.2 mA to the farthest leg slot
-set strip_ohm [run_ohm metal7 [expr {([lindex $vrefb_rail 0] + [lindex $vrefb_rail 1]) / 2.0 - $cap_y0}] [expr {2 * $strip_half}]]
-set far [expr {max($feed_x - [slot_x 0], [slot_x 16] - $feed_x)}]
-set vrefb_ohm [expr {$strip_ohm + [run_ohm metal7 $far $rail_width]}]
-dict set figures vrefb_rail_uv [expr {0.2e-3 * $vrefb_ohm * 1e6}]
-set far [expr {$width / 2.0}]
-dict set figures vss_rail_uv [expr {0.2e-3 * [run_ohm metal7 $far $rail_width] * 1e6}]
+# Join the strips on a TopMetal2 feed over the capacitor's upper edge, out to both crossing slots
+set feed_x1 [expr {[slot_x [lindex $crossing_slots 0]] - $crossing_half - 3.0}]
+set feed_x2 [expr {[lindex $strips end] + $strip_half}]
+rect metal7 $feed_x1 $feed_y0 $feed_x2 $feed_y1
 
-# Measure the largest distance from a leg slot, standing in for its N+, to a tie
-puts "runlad_core: measuring tie distance and wide-line spacing"
-proc distance {x y box} {
-    lassign $box x1 y1 x2 y2
-    set dx [expr {max($x1 - $x, 0.0, $x - $x2)}]
-    set dy [expr {max($y1 - $y, 0.0, $y - $y2)}]
-    return [expr {hypot($dx, $dy)}]
-}
-set worst 0.0
-set areas {}
-foreach shape $shapes {
-    if {[lindex $shape 0] in {ndiff nsubdiff nsd hvndiff}} { lappend areas [lrange $shape 1 end] }
-}
-for {set slot 0} {$slot < 17} {incr slot} {
+# Cross under the VSS rail on TopMetal1 in the two slots without a cell
+# TopMetal1 keeps 1.8 um from the capacitor's own, which rules out a crossing that starts lower (TM1.b).
+set crossing_y0 [expr {$cap_y1 + 1.0}]
+set crossing_y1 [expr {$vrefb_y1 - 0.5}]
+foreach slot $crossing_slots {
     set x [slot_x $slot]
-    lappend areas [list [expr {$x - $leg_pitch / 2.0 + $tie_width / 2.0}] [expr {$tie_bottom_y + $tie_width}] \
-        [expr {$x + $leg_pitch / 2.0 - $tie_width / 2.0}] $pin_y0]
+    set x1 [expr {$x - $crossing_half - 3.0}]
+    set x2 [expr {$x + $crossing_half + 3.0}]
+    rect metal6 $x1 $crossing_y0 $x2 $crossing_y1
+    set lower [via via6 $x1 $crossing_y0 $x2 $feed_y1]
+    set upper [via via6 $x1 $vrefb_y0 $x2 $crossing_y1]
+    set length [expr {($vrefb_y0 + $crossing_y1) / 2.0 - ($crossing_y0 + $feed_y1) / 2.0}]
+    dict set crossing_ohm_of $slot [expr {$lower + $upper + [run_ohm metal6 $length [expr {$x2 - $x1}]]}]
 }
-foreach area $areas {
-    lassign $area x1 y1 x2 y2
-    for {set x $x1} {$x <= $x2 + 1e-9} {set x [expr {$x + 0.5}]} {
-        for {set y $y1} {$y <= $y2 + 1e-9} {set y [expr {$y + 0.5}]} {
-            set nearest 1e9
-            foreach box $ties {
-                set nearest [expr {min($nearest, [distance $x $y $box])}]
-            }
-            set worst [expr {max($worst, $nearest)}]
-        }
-    }
+
+# Give the rails' drop at 0.2 mA to the farthest leg slot, each end fed by its nearer crossing
+set strip_ohm [run_ohm metal7 [expr {($feed_y0 + $feed_y1) / 2.0 - $cap_y0}] [expr {2 * $strip_half}]]
+set feed_height [expr {$feed_y1 - $feed_y0}]
+set rail_height [expr {$vrefb_y1 - $vrefb_y0}]
+set worst 0.0
+foreach slot $crossing_slots end_slot {0 16} {
+    set ohm [expr {$strip_ohm + [run_ohm metal7 [expr {[slot_x $slot] - $feed_x}] $feed_height]}]
+    set ohm [expr {$ohm + [dict get $crossing_ohm_of $slot]}]
+    set ohm [expr {$ohm + [run_ohm metal7 [expr {[slot_x $end_slot] - [slot_x $slot]}] $rail_height]}]
+    set worst [expr {max($worst, $ohm)}]
 }
-dict set figures tie_distance_um $worst
+dict set figures vrefb_rail_uv [expr {0.2e-3 * $worst * 1e6}]
+set far [expr {$width / 2.0}]
+dict set figures vss_rail_uv [expr {0.2e-3 * [run_ohm metal7 $far [expr {$vss_y1 - $vss_y0}]] * 1e6}]
 
 # Measure the smallest space beside a wide line in each of the kit's classes
 set classes {
