@@ -1,10 +1,12 @@
 # Drawn core (`runlad_core`)
 
-The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It now holds the ladder, its dummy ring and the VREFB decoupling capacitor. The switch legs and the DVDD-present detector are not placed in it yet. Their row is left free below the array, with its pins, ties and rails in place.
+The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It holds the ladder, its dummy ring, the VREFB decoupling capacitor and the leg row below the array. The row places the fourteen leg cells (`leg_cell_8`, `leg_cell_4`) and the DVDD-present detector (`dvdd_detect`) in 25 um slots, with the rails, strap joins and switch lines between them.
 
-The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own, checked by the same configuration (see "Switch cells" below). The leg driver (`sw_leg`) is placed but not wired, and the detector is not drawn.
+The leg cells are written by `layout/sw_leg.tcl` to `build/layout/leg_cell_8.gds` and `leg_cell_4.gds`, and the core reads them from there. You can draw the core against leg cells in another folder with `RUNLAD_LEG_DIR=FOLDER make layout`. The detector is drawn by `layout/dvdd_detect.tcl` (see "Detector cell" below). The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own (see "Switch cells").
 
 ![runlad_core](runlad_core.png)
+
+The picture was drawn before the leg row was rebuilt, and it is redrawn with `make layout-picture` once the leg cells are in place.
 
 The ladder's 34 units sit in one row of 2.5 um by 96 um rppd units, every unit vertical and inside its own guard ring. Each 2R leg takes one slot of two neighbouring columns, its upper unit (A) on the left and its lower unit (B) on the right. A slot is 25 um wide, the pitch of the leg row, so every leg's wire drops straight down to its own leg cell. The thermometer legs take the even slots about the centre in the order T0, T1, T2 and so on, alternating right and left, and the binary section fills the slots between them. The six bridges sit in three pairs. A full ring of 96 um dummy units of the same width surrounds the row, with both heads of each dummy tied to its own guard ring.
 
@@ -18,7 +20,7 @@ Each lower unit's length comes from `xschem/ladder_table.tcl`, which the ladder'
 
 The upper heads of each slot are joined by a Metal1 and Metal2 strap above the row. Below the row, the A units and bridges run down on Metal1 to two node tracks and to the VLAD bus, all on Metal2 and Metal3. N1, N3 and N5 sit above the row, so each is brought down to track 2 by a crossing between the two units of its bridge pair. The B units stack down to Metal4 and Metal5 and drop 22 um wide over the bottom dummy row to the leg pins. VLAD leaves the bus centre on its own Metal3 sense line, which carries no current, to the right edge.
 
-The script prints the figures of its own geometry, at the process specification's typical sheet and via resistance. The `wiring` command bench in `signoff/runlad_core.toml` holds them as rows, so a narrow strap fails a row instead of the build. The figures below come from `make layout`.
+The script prints the figures of its own geometry, at the process specification's typical sheet and via resistance. `layout/finish_gds.py` adds the tie distance, which it measures on the finished GDS. The `wiring` command bench in `signoff/runlad_core.toml` holds them as rows, so a narrow strap fails a row instead of the build. The figures below come from `layout/wiring.sh` run by hand on this branch, with pad-only stand-ins for the leg cells (`RUNLAD_LEG_DIR`) and the netlist of `signoff extract` on a scratch configuration. The ladder's figures did not change when the row was rebuilt.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -26,50 +28,78 @@ The script prints the figures of its own geometry, at the process specification'
 | `leg_t_spread_ohm`, spread across the thermometer legs | 0.33 ohm | 0.5 ohm |
 | `leg_b5_ohm`, bit 5, pin to N5 | 1.472 ohm | 2 ohm |
 | `bridge_ohm`, N5 through RBR5 and the bus to the sense point | 1.001 ohm | 2 ohm |
-| `vrefb_rail_uv`, 0.2 mA from the VREFB port to the farthest slot | 29.1 uV | 50 uV |
-| `vss_rail_uv`, 0.2 mA from the nearer rail end to the farthest slot | 24.8 uV | 50 uV |
-| `tie_distance_um`, leg slot or N+ area to a substrate tie | 12 um | 20 um |
+| `vrefb_rail_uv`, 0.2 mA from the VREFB port to the farthest slot | 40.08 uV | 50 uV |
+| `vss_rail_uv`, 0.2 mA from the nearer rail end to the farthest slot | 43.04 uV | 50 uV |
+| `tie_distance_um`, N+ Activ outside NWell to a substrate tie | 4.9 um | 20 um |
 | `wide_space_metal1_um` | 0.75 um | 0.22 um |
 | `wide_space_metal2to5_um` | 1.0 um | 0.24 um |
 | `wide10_space_metal_um` | 1.0 um | 0.6 um |
 | `wide_space_topmetal2_um` | 5.0 um | 5.0 um |
 
-The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. Note that the tie distance is taken over the empty leg slots as if they were N+, until the leg cells bring their own.
+The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. The VREFB figure takes each end of the rail from its nearer crossing (see "Leg row") and ignores the other, so it is an upper bound. The tie distance covers every N+ area of the flattened core, so it counts the leg cells' own once their GDS is read. Note that the 4.9 um above covers only the detector's N+, because the stand-ins have none.
 
 ## Building and checking
 
 | Command | Result |
 |---|---|
-| `make layout` | `build/layout/runlad_core.gds`, the switch cells' GDS and the figures |
+| `make layout` | `build/layout/runlad_core.gds`, the switch cells' and the detector's GDS, and the figures |
 | `make layout-picture` | the same, and `doc/runlad_core.png` |
-| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core and the switch cells, extraction, the wiring rows, the DNL row and the planted strap fault |
+| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core, the leg cells, the detector and the switch cells, extraction, the wiring rows, the DNL row and the planted strap fault |
 | `signoff extract signoff/runlad_core.toml runlad_core` | `build/extracted/runlad_core.spice` |
 
-Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. In the DNL row's deck (`benches/linearity_core.sp`) the extracted core replaces the ladder, while the switch legs, buffers and bias stay schematic.
+Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. It holds the ladder, the fourteen leg cells, the detector and the three capacitor plates, and it takes the leg cells' subcircuits from `spice/leg_cell.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. Note that the DNL row's deck (`benches/linearity_core.sp`) still wires the core by its former ports, with the legs outside it, so it must follow the new ports before the row can run.
 
 ## Leg row
 
-The leg row lies between a substrate tie stripe below (y = 80.2 to 81.0) and another above the pins (y = 134.6 to 135.4). Vertical tie stripes 0.8 um wide run between them at every slot boundary, x = 12.5 + 25 k. All coordinates are in um from the core's lower left corner.
+Every slot is 25 um wide and holds one cell of 24.2 um by 100 um, with its lower left corner at x = 25 (s + 1) - 12.1 for slot s. Substrate tie stripes 0.8 um wide (Metal1 on p+ Activ) run at every slot boundary, x = 12.5 + 25 k, and across the row below and above it. The legs take the slots of their ladder legs, so each leg's drop meets its cell's LEG pad. The detector takes free slot P1 (slot 15), and the other two bridge slots carry the VSS tap and the VREFB crossings. All coordinates below are in um from the core's lower left corner.
 
 | Item | Position | Layers |
 |---|---|---|
-| Slot s, leg cell area | centre x = 25 (s + 1), 24.2 um between stripes, y = 81.6 to 127.6 | any below TopMetal2 |
-| Leg pin of slot s | x = centre ± 10, y = 127.6 to 133.6 | Metal1 to Metal5 with vias, labelled on Metal2 |
-| VREFB rail | y = 82.1 to 102.1, full width | TopMetal2 |
-| VSS rail | y = 107.1 to 127.1, full width | TopMetal2 |
-| VSS tap in slot 9 | x = 240 to 260 under the VSS rail, and a Metal5 tab x = 245 to 255 from the capacitor | Metal1 to TopMetal1 |
-| Free slots | 3 (x = 100) and 15 (x = 400) | |
+| Tie stripe below the row | y = 80.2 to 81.0 | Metal1 on p+ Activ |
+| Cell of slot s | x = 25 (s + 1) - 12.1 to 25 (s + 1) + 12.1, y = 81.6 to 181.6 | the cell's own |
+| Leg pin of slot s | x = 25 (s + 1) ± 10, y = 181.6 to 187.6 | Metal1 to Metal5 with vias, labelled LEG_T0 and so on on Metal2 |
+| Tie stripe above the pins | y = 188.6 to 189.4 | Metal1 on p+ Activ |
+| DVDD join | y = 83.6 to 85.6, x = 0 to 450 | Metal5 |
+| DVOK join | y = 86.6 to 87.6, x = 12.9 to 437.1 | Metal5 |
+| VSS join | y = 89.6 to 101.6, x = 12.9 to 437.1 | Metal5 |
+| VREFB join | y = 105.6 to 117.6, x = 12.9 to 387.1 and 412.9 to 437.1, open at the detector | Metal5 |
+| AVDD join | y = 167.6 to 171.6, x = 0 to 450 | Metal5 |
+| VSS rail | y = 89.6 to 101.1, full width | TopMetal2 |
+| VREFB rail | y = 106.1 to 135.6, full width | TopMetal2 |
+| VSS stack of every cell | x = centre ± 10, y = 90.1 to 101.1 | TopVia1, TopMetal1, TopVia2 |
+| VREFB stack of every leg cell | x = centre ± 10, y = 106.1 to 117.1 | TopVia1, TopMetal1, TopVia2 |
+| VSS tap in slot P2 (slot 9) | Metal1 plate x = 237.1 to 262.9 over the VSS join, stack x = 240 to 260 | Metal1 to Metal5 |
+| Capacitor tab to the VSS tap | x = 245 to 255, Metal5 up to y = 82.6, then Metal4 under the DVDD and DVOK joins | Metal5, Metal4 |
+| VREFB feed over the capacitor | x = 87 to 315.8, y = 64.6 to 84.6, joining the three strips | TopMetal2 |
+| VREFB crossings in slots P3 and P2 (slots 3 and 9) | x = centre ± 13, y = 79.2 to 135.1 | TopMetal1, with TopVia2 to the feed and to the rail |
+| Switch line of slot s | x = 25 (s + 1) ± 0.5, y = 0 to 82.6 | Metal2 |
+| TERM's IN | x = 25 ± 0.5, down to the tie stripe below the row | Metal2 and Via1 |
 
-A leg cell meets its pin on Metal2 (or any of Metal1 to Metal5) along the pin's lower edge. It brings its own via stack up to TopMetal2 under each rail, and it keeps its diffusion and Metal1 clear of the tie stripes at its sides. AVDD, DVDD, DVOK and the 13 switch lines are not drawn yet. TopMetal1 is free over the whole row except the tap in slot 9, and so is the area beside the capacitor (x below 108 or above 342, y below 79).
+The Metal5 joins bridge the 0.8 um gaps between neighbouring cells and run through the empty slots. The VREFB join stops at the edges of the detector's neighbours, so the rail alone carries VREFB past the detector. The VSS rail must keep 5 um from the VREFB rail and from the feed (TM2.bR), so VREFB reaches its rail from the capacitor through the two empty slots on TopMetal1, under the VSS rail. The crossings start 1 um above the capacitor plates, which keeps their TopMetal1 clear of the plates' own (TM1.b).
 
 | Port | Layer | Place |
 |---|---|---|
-| VLAD | Metal3 | right edge, y = 237.2 to 239.2 |
-| LEG_T0 to LEG_T6, LEG_B0 to LEG_B5, LEG_TERM | Metal2 | leg pins |
+| THERM0 to THERM6, BIN0 to BIN5 | Metal2 | bottom edge, each at its leg's slot centre ± 0.5 |
+| VLAD | Metal3 | right edge, y = 291.2 to 293.2 |
 | VREFB | TopMetal2 | bottom edge, x = 211 to 239 |
+| AVDD | Metal5 | both ends of the AVDD join |
+| DVDD | Metal5 | both ends of the DVDD join |
 | VSS | TopMetal2 | both ends of the VSS rail |
 
-The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip from the VREFB rail. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot 9. The core measures 450 um by 484.9 um (218,190 um2, the `runlad_core.area_um2` figure of `signoff run signoff/runlad_core.toml --only lvs`).
+The thermometer lines sit at slots 8, 10, 6, 12, 4, 14 and 2 (THERM0 to THERM6) and the binary lines at slots 1, 5, 7, 11, 13 and 16 (BIN0 to BIN5). DVOK stays inside the core. The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip up to the feed. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot P2. The core measures 450 um by 540.9 um (243,390 um2, the `runlad_core.area_um2` figure of `signoff run` with `--only lvs` on a scratch configuration with the stand-ins).
+
+## Detector cell
+
+`dvdd_detect` is the DVDD-present detector of `spice/dvdd_detect.spice` (MD1 to MD10), drawn by `layout/dvdd_detect.tcl` from the kit's HV generators to a leg cell's boundary, without LEG, IN and VREFB. The NMOS devices stand in a column in the lower part of the cell, beside a substrate tie stripe, and the PMOS devices above them in one AVDD well with a well tie stripe along it. The two 30 um loads MD2 and MD4 are turned upright side by side. Every drain and gate lands on a Metal3 stub to a Metal4 trunk of its net, and the sources run on Metal1 to the tie stripes. MD3 has a gate contact of its own above the device (see `doc/design_notes/detector_gate_pads.md`).
+
+| Port | Layer | Place in the cell |
+|---|---|---|
+| DVDD | Metal5 strap, full width | y = 2.0 to 4.0 |
+| DVOK | Metal5 strap, full width | y = 5.0 to 6.0 |
+| VSS | Metal5 strap, full width | y = 8.0 to 20.0 |
+| AVDD | Metal5 strap, full width | y = 86.0 to 90.0 |
+
+Active, poly, n-well and Metal1 keep at least 7.8 um from the cell's left and right edges, and Metal3 and Metal4 at least 1.3 um. The cell is DRC clean and matches its schematic (`signoff run signoff/runlad_core.toml --only drc` and `--only lvs` on this branch). It covers 2,162.8 um2 (`dvdd_detect.area_um2`). The switch leg and wake benches gave the same figures at typical before and after the detector was moved into its own subcircuit (`signoff sim`, schematic, runs `det_sl` and `det_wk` against `base_sl` and `base_wk` in `build/signoff/`).
 
 ## Switch cells
 
@@ -97,19 +127,23 @@ The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest,
 
 `layout/sw_leg.tcl` places the 34 devices of `build/xschem/sw_leg.spice` from the kit's generators in a column 11.0 um wide and 92.8 um tall. From the bottom, the regions are the LV input NMOS (M1, M3, M6), the HV NMOS, the LV PMOS M5 in its own DVDD well, and the HV PMOS in one AVDD well, with a substrate tie stripe between the NMOS regions and a well tie stripe at both ends of each well. M27 (eight fingers of 5 um) is the widest device at 10.3 um. The short LV gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.2 um from the drain at 0.13 um.
 
-The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The n-wells overhang the column by 0.6 um on each side, so the driver (12.2 um) and a switch column (10.9 um) fit side by side in the slot's 24.2 um with 1.1 um to share between them and the tie stripes. The leg cell will be about 95 um tall, so the leg row grows from 46 um to about 100 um, and the rails and tie stripes move with it.
+The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The n-wells overhang the column by 0.6 um on each side, so the driver (12.2 um) and a switch column (10.9 um) fit side by side in the slot's 24.2 um with 1.1 um to share between them and the tie stripes. The leg cells are 100 um tall, the height of the row's slots.
 
 ## Sign-off status
 
-The results below come from one `signoff run signoff/runlad_core.toml` on this branch, with the ladder, the capacitor and the switch cells drawn and the legs not placed.
+The results below come from `signoff run signoff/runlad_core.toml` with `--only drc` and with `--only lvs` on this branch, after `make layout` with the stand-in leg cells. The stand-ins hold only the pads, straps and labels of the leg cell's boundary, and they stay outside the project.
 
 | Check | Result |
 |---|---|
-| DRC | clean on runlad_core, sw_unit, leg_switch_8 and leg_switch_4 |
-| LVS | match on the same four cells |
-| Wiring rows | all eleven met, with the figures above |
-| Planted fault `core_narrow_strap` | caught |
-| DNL row | not measured, because `sw_leg` has no layout |
+| DRC | clean on runlad_core, dvdd_detect, sw_unit, leg_switch_8 and leg_switch_4 |
+| LVS | match on dvdd_detect, sw_unit, leg_switch_8 and leg_switch_4 |
+| LVS of runlad_core | open, because `spice/leg_cell.spice` is not on this branch; with the stand-ins and an empty subcircuit for each leg cell it matched (scratch configuration) |
+| DRC and LVS of leg_cell_8 and leg_cell_4 | open, because their GDS and schematic are not on this branch |
+| Wiring rows | all eleven met with the figures above, from `layout/wiring.sh` by hand, because the bench needs the extracted core |
+| Planted fault `core_narrow_strap` | the patch still applies and raises `leg_t_max_ohm` to 2.343 ohm on a drawing by hand, not run by sign-off |
+| DNL row | not measured, because the leg cells have no layout |
+
+Note that the core's DRC with the stand-ins covers the ladder, the capacitor, the detector and all the row's wiring, but nothing inside a leg cell, nor any spacing between a leg cell's own shapes and the row's. The LVS with the stand-ins shows that every pad, strap and switch line reaches its net, but not that the leg cells' own nets do. The tie distance does not cover the leg cells' N+ yet either.
 
 Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The cause has not been found yet.
 
@@ -117,9 +151,7 @@ Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is o
 
 The following is still to be done, in this order:
 
-- the wiring of the `sw_leg` driver, then the leg cell that joins it to a switch column through the Metal4 gate lines
-- the fourteen leg cells placed in phase 1's slots, their LEG lines stacked up to the leg pins and their VREFB and VSS stacked up to the TopMetal2 rails
-- the DVDD-present detector (XMD1 to XMD10) in free slot 3 or 15, and DVOK along the row
-- the switch lines, AVDD and DVDD as ports on metal, and `spice/runlad_core.spice` as the full core without the wire loads of `spice/switch_array.spice`
-- the DNL bench on the full extracted core, with the presets on the extracted latch nodes
-- the tie distance over the legs' real N+ areas, which is still taken over the empty slots
+- the wiring of the `sw_leg` driver, then the leg cells that join it to a switch column, written by `layout/sw_leg.tcl` with `spice/leg_cell.spice`
+- the core's DRC and LVS with the real leg cells, and the tie distance over their N+
+- `benches/linearity_core.sp` on the new ports, then the DNL bench on the full extracted core, with the presets on the extracted latch nodes
+- `doc/runlad_core.png` redrawn with the leg cells
