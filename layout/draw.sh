@@ -28,7 +28,8 @@ run_magic() {
 
 mkdir -p "$out"
 rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
-    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds" "$out/dvdd_detect.gds"
+    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds" "$out/dvdd_detect.gds" \
+    "$out/leg_cell_8.gds" "$out/leg_cell_4.gds"
 
 # Draw the unit switch and the leg switches, checked as cells of their own until the legs place them
 echo "draw.sh: drawing sw_unit, leg_switch_8 and leg_switch_4 with Magic (log in $out/sw_unit.log)"
