@@ -5,9 +5,8 @@ if {[catch {
 source [file join [file dirname [info script]] setup.tcl]
 puts "dvdd_detect: drawing into $out"
 
-# Set the slot boundary and the straps, in um from the lower left corner
+# Set the slot width and the straps, in um from the lower left corner
 set cell_width 24.2
-set cell_height 100.0
 set straps {DVDD {2.0 4.0} DVOK {5.0 6.0} VSS {8.0 20.0} AVDD {86.0 90.0}}
 
 # Set the device column, the tie stripes and the Metal4 trunks
@@ -115,11 +114,11 @@ proc gate_contact {net x_centre poly_y1 top} {
     stub $net $x_centre $y
 }
 
+# Start the cell
 drc off
 snap internal
 units microns
 load dvdd_detect
-
 
 # Place the NMOS column: drains left to their trunks, sources right to the substrate tie
 set nmos {

@@ -485,6 +485,7 @@ set cell_slots [dict create $detector_slot dvdd_detect]
 dict for {leg slot} $slot_of_leg {
     dict set cell_slots $slot [expr {[string match {B[0-4]} $leg] ? "leg_cell_4" : "leg_cell_8"}]
 }
+# Place each cell by its origin, because its drawn box need not start there
 dict for {slot cell} $cell_slots {
     at [expr {[slot_x $slot] - $cell_half}] $slot_y0 [expr {[slot_x $slot] - $cell_half}] $slot_y0
     getcell $cell child 0 0
