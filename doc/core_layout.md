@@ -2,7 +2,7 @@
 
 The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It holds the ladder, its dummy ring, the VREFB decoupling capacitor and the leg row below the array. The row places the fourteen leg cells (`leg_cell_8`, `leg_cell_4`) and the DVDD-present detector (`dvdd_detect`) in 25 um slots, with the rails, strap joins and switch lines between them.
 
-The leg cells are written by `layout/sw_leg.tcl` to `build/layout/leg_cell_8.gds` and `leg_cell_4.gds`, and the core reads them from there. You can draw the core against leg cells in another folder with `RUNLAD_LEG_DIR=FOLDER make layout`. The detector is drawn by `layout/dvdd_detect.tcl` (see "Detector cell" below). The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own (see "Switch cells").
+The leg cells are written by `layout/sw_leg.tcl` to `build/layout/leg_cell_8.gds` and `leg_cell_4.gds`, and the core reads them from there. Until that script writes them, `make layout` stops at the core with "no GDS of leg_cell_8". You can draw the core against leg cells in another folder with `RUNLAD_LEG_DIR=FOLDER make layout`. The detector is drawn by `layout/dvdd_detect.tcl` (see "Detector cell" below). The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own (see "Switch cells").
 
 ![runlad_core](runlad_core.png)
 
@@ -86,7 +86,7 @@ The Metal5 joins bridge the 0.8 um gaps between neighbouring cells and run throu
 | DVDD | Metal5 | both ends of the DVDD join |
 | VSS | TopMetal2 | both ends of the VSS rail |
 
-The thermometer lines sit at slots 8, 10, 6, 12, 4, 14 and 2 (THERM0 to THERM6) and the binary lines at slots 1, 5, 7, 11, 13 and 16 (BIN0 to BIN5). DVOK stays inside the core. The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip up to the feed. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot P2. The core measures 450 um by 540.9 um (243,390 um2, the `runlad_core.area_um2` figure of `signoff run` with `--only lvs` on a scratch configuration with the stand-ins).
+The switch lines of slots 4 to 12 run under the capacitor, below its Metal5 bottom plate on VSS. The thermometer lines sit at slots 8, 10, 6, 12, 4, 14 and 2 (THERM0 to THERM6) and the binary lines at slots 1, 5, 7, 11, 13 and 16 (BIN0 to BIN5). DVOK stays inside the core. The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip up to the feed. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot P2. The core measures 450 um by 540.9 um (243,390 um2, the `runlad_core.area_um2` figure of `signoff run` with `--only lvs` on a scratch configuration with the stand-ins).
 
 ## Detector cell
 
