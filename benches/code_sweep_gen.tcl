@@ -5,16 +5,15 @@
 # sweep, a node that carries the code of each step, and one preset source on
 # each driver node of each switched leg. Run it from the project root:
 #   tclsh benches/code_sweep_gen.tcl > benches/code_sweep.spice
-#   tclsh benches/code_sweep_gen.tcl 0.1 xswitch > benches/code_sweep_loops.spice
-#   tclsh benches/code_sweep_gen.tcl 0.1 xdut.xcore.xswitch _ > benches/code_sweep_core.spice
-# The second form is for the stability bench, whose switch array is at the top.
-# The third is for the extracted core, a flat netlist in which the array's
-# nets are named xswitch_gu_t0 and xswitch_xt0_shift.
+#   tclsh benches/code_sweep_gen.tcl 0.1 xcore.xswitch > benches/code_sweep_loops.spice
+# The second form is for the stability bench, whose core is at the top. A
+# third argument of _ names the nets of an extracted core, a flat netlist in
+# which the array's nets are xswitch_gu_t0 and xswitch_xt0_shift.
 
 # Preset conductance: 0.1 S pins a node against the leg's own drivers
 set g [expr {[llength $argv] > 0 ? [lindex $argv 0] : 0.1}]
 # Instance path of the switch array
-set array [expr {[llength $argv] > 1 ? [lindex $argv 1] : "xdut.xswitch"}]
+set array [expr {[llength $argv] > 1 ? [lindex $argv 1] : "xdut.xcore.xswitch"}]
 # Separator below the array: a dot in the schematic, an underscore when flat
 set separator [expr {[llength $argv] > 2 ? [lindex $argv 2] : "."}]
 

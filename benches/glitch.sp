@@ -35,10 +35,10 @@ CL VOUT 0 10p
 * TRACK keeps the step at code 255 until the load of code 255 has passed.
 .func crossed(leg, rail) {0.5 + 0.5 * tanh((leg - 0.5 * rail) / 0.02)}
 VTRACK TRACK 0 PWL(0 0 14u 0 14.0001u 1)
-BSTEP STEP 0 V = {vrefin / 512} * (255 + v(track) * (0.5 * crossed(v(xdut.xanalog.leg_t3), v(xdut.xanalog.vrefb))
-+ + (6 - crossed(v(xdut.xanalog.leg_b0), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.leg_b1), v(xdut.xanalog.vrefb))
-+ - crossed(v(xdut.xanalog.leg_b2), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.leg_b3), v(xdut.xanalog.vrefb))
-+ - crossed(v(xdut.xanalog.leg_b4), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.leg_b5), v(xdut.xanalog.vrefb))) / 12))
+BSTEP STEP 0 V = {vrefin / 512} * (255 + v(track) * (0.5 * crossed(v(xdut.xanalog.xcore.leg_t3), v(xdut.xanalog.vrefb))
++ + (6 - crossed(v(xdut.xanalog.xcore.leg_b0), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.xcore.leg_b1), v(xdut.xanalog.vrefb))
++ - crossed(v(xdut.xanalog.xcore.leg_b2), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.xcore.leg_b3), v(xdut.xanalog.vrefb))
++ - crossed(v(xdut.xanalog.xcore.leg_b4), v(xdut.xanalog.vrefb)) - crossed(v(xdut.xanalog.xcore.leg_b5), v(xdut.xanalog.vrefb))) / 12))
 RSTEP STEP REFIN 2.5k
 XREFBIAS IB_REF_UNUSED IB_OUT_REF AVDD 0 bias
 CREFBIAS IB_REF_UNUSED 0 1p
@@ -49,9 +49,9 @@ CLREF REFOUT 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(refout) v(clk) v(vrefin) v(xdut.xanalog.vrefb) v(step) v(xdut.xanalog.leg_t3)
-save v(xdut.xanalog.leg_b0) v(xdut.xanalog.leg_b1) v(xdut.xanalog.leg_b2) v(xdut.xanalog.leg_b3)
-save v(xdut.xanalog.leg_b4) v(xdut.xanalog.leg_b5)
+save v(vout) v(refout) v(clk) v(vrefin) v(xdut.xanalog.vrefb) v(step) v(xdut.xanalog.xcore.leg_t3)
+save v(xdut.xanalog.xcore.leg_b0) v(xdut.xanalog.xcore.leg_b1) v(xdut.xanalog.xcore.leg_b2) v(xdut.xanalog.xcore.leg_b3)
+save v(xdut.xanalog.xcore.leg_b4) v(xdut.xanalog.xcore.leg_b5)
 tran 5n 21.5u uic
 
 * Show the converter alive at code 255 before the midscale step
@@ -62,7 +62,7 @@ let lsb = vrefin_255 / 512
 if abs(vrefb_255 - vrefin_255) < lsb
   if abs(vout_255 - 255 * lsb) < 4 * lsb
     echo "alive: VREFB and VOUT at code 255"
-    wrdata glitch.dat v(vout) v(refout) v(clk) v(xdut.xanalog.vrefb) v(vrefin) v(step) v(xdut.xanalog.leg_t3) v(xdut.xanalog.leg_b0) v(xdut.xanalog.leg_b1) v(xdut.xanalog.leg_b2) v(xdut.xanalog.leg_b3) v(xdut.xanalog.leg_b4) v(xdut.xanalog.leg_b5)
+    wrdata glitch.dat v(vout) v(refout) v(clk) v(xdut.xanalog.vrefb) v(vrefin) v(step) v(xdut.xanalog.xcore.leg_t3) v(xdut.xanalog.xcore.leg_b0) v(xdut.xanalog.xcore.leg_b1) v(xdut.xanalog.xcore.leg_b2) v(xdut.xanalog.xcore.leg_b3) v(xdut.xanalog.xcore.leg_b4) v(xdut.xanalog.xcore.leg_b5)
     echo "wrote glitch.dat"
   else
     echo "dead: VOUT is not at code 255"

@@ -5,8 +5,8 @@
 
 * Nodes that the checks and the record read
 .save v(seq) v(code) v(preset_on) v(vrefin) v(vout) v(xdut.vlad) v(xdut.vrefb)
-.save v(xdut.leg_t0) v(xdut.leg_t1) v(xdut.leg_t2) v(xdut.leg_t3) v(xdut.leg_t4) v(xdut.leg_t5) v(xdut.leg_t6)
-.save v(xdut.leg_b0) v(xdut.leg_b1) v(xdut.leg_b2) v(xdut.leg_b3) v(xdut.leg_b4) v(xdut.leg_b5) v(xdut.leg_term)
+.save v(xdut.xcore.leg_t0) v(xdut.xcore.leg_t1) v(xdut.xcore.leg_t2) v(xdut.xcore.leg_t3) v(xdut.xcore.leg_t4) v(xdut.xcore.leg_t5) v(xdut.xcore.leg_t6)
+.save v(xdut.xcore.leg_b0) v(xdut.xcore.leg_b1) v(xdut.xcore.leg_b2) v(xdut.xcore.leg_b3) v(xdut.xcore.leg_b4) v(xdut.xcore.leg_b5) v(xdut.xcore.leg_term)
 .save v(state_xt0) v(state_xt1) v(state_xt2) v(state_xt3) v(state_xt4) v(state_xt5) v(state_xt6)
 .save v(state_xb0) v(state_xb1) v(state_xb2) v(state_xb3) v(state_xb4) v(state_xb5)
 .save @n.xdut.xrefbuf.xm6.nsg13_hv_pmos[ids] @n.xdut.xrefbuf.xm7.nsg13_hv_nmos[ids]
@@ -65,10 +65,10 @@ while s lt steps
 * Each leg end on its rail: VREFB when up, VSS when down
   foreach leg t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 b3 b4 b5
     let up = v(state_x$leg)[p]
-    let end_v = v(xdut.leg_$leg)[p]
+    let end_v = v(xdut.xcore.leg_$leg)[p]
     let rail_error = max(rail_error, up * abs(vrefb_p - end_v) + (1 - up) * abs(end_v))
   end
-  let rail_error = max(rail_error, abs(v(xdut.leg_term)[p]))
+  let rail_error = max(rail_error, abs(v(xdut.xcore.leg_term)[p]))
   let s = s + 1
 end
 if top_seen eq 0

@@ -1,5 +1,4 @@
 Runlad buffer stability, loops broken in place by Tian's method
-.include spice/switch_array.spice
 .include benches/code_sweep_loops.spice
 
 * Supplies and reference
@@ -16,11 +15,8 @@ XBIAS IB_REF IB_OUT AVDD 0 bias
 XREFBUF VREFIN VREFB REFDRIVE IB_REF AVDD 0 refbuf
 VPREF REFDRIVE VREFB DC 0 AC 0
 IPREF 0 REFDRIVE DC 0 AC 0
-XSWITCH THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
-+ LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
-+ VREFB AVDD DVDD 0 switch_array
-XLADDER VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
-+ 0 ladder
+XCORE THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
++ VLAD VREFB AVDD DVDD 0 runlad_core
 XCVLAD VLAD 0 cparasitic C=60f ; VLAD route to the output buffer, about 300 um
 XOUTBUF VLAD VOUT OUTDRIVE IB_OUT AVDD 0 outbuf
 VPOUT OUTDRIVE VOUT DC 0 AC 0

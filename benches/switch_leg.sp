@@ -1,5 +1,4 @@
 * Runlad switch leg bench
-.include ../spice/switch_array.spice
 
 * supplies and reference
 VAVDD AVDD 0 {vdd}

@@ -1,5 +1,4 @@
 Runlad switch array waking with DVDD absent
-.include spice/switch_array.spice
 
 * AVDD up from the start, DVDD absent for 10 us, then a 1 ms ramp
 VAVDD AVDD 0 {vdd}
@@ -22,33 +21,30 @@ RB3 0 BIN3 1k
 RB4 0 BIN4 1k
 RB5 0 BIN5 1k
 
-* Switch array and ladder
-XSW THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
-+ LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
-+ VREFB AVDD DVDD 0 switch_array
-XLADDER VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
-+ 0 ladder
+* Core: switch array and ladder
+XCORE THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
++ VLAD VREFB AVDD DVDD 0 runlad_core
 XCVLAD VLAD 0 cparasitic C=60f ; VLAD route to the output buffer, about 300 um
 
 * Every level-shifter latch wakes in the pull-up state, held so through the operating point
-.ic v(xsw.xt0.shift)={vdd} v(xsw.xt0.shift_b)=0
-.ic v(xsw.xt1.shift)={vdd} v(xsw.xt1.shift_b)=0
-.ic v(xsw.xt2.shift)={vdd} v(xsw.xt2.shift_b)=0
-.ic v(xsw.xt3.shift)={vdd} v(xsw.xt3.shift_b)=0
-.ic v(xsw.xt4.shift)={vdd} v(xsw.xt4.shift_b)=0
-.ic v(xsw.xt5.shift)={vdd} v(xsw.xt5.shift_b)=0
-.ic v(xsw.xt6.shift)={vdd} v(xsw.xt6.shift_b)=0
-.ic v(xsw.xb0.shift)={vdd} v(xsw.xb0.shift_b)=0
-.ic v(xsw.xb1.shift)={vdd} v(xsw.xb1.shift_b)=0
-.ic v(xsw.xb2.shift)={vdd} v(xsw.xb2.shift_b)=0
-.ic v(xsw.xb3.shift)={vdd} v(xsw.xb3.shift_b)=0
-.ic v(xsw.xb4.shift)={vdd} v(xsw.xb4.shift_b)=0
-.ic v(xsw.xb5.shift)={vdd} v(xsw.xb5.shift_b)=0
-.ic v(xsw.xterm.shift)={vdd} v(xsw.xterm.shift_b)=0
+.ic v(xcore.xswitch.xt0.shift)={vdd} v(xcore.xswitch.xt0.shift_b)=0
+.ic v(xcore.xswitch.xt1.shift)={vdd} v(xcore.xswitch.xt1.shift_b)=0
+.ic v(xcore.xswitch.xt2.shift)={vdd} v(xcore.xswitch.xt2.shift_b)=0
+.ic v(xcore.xswitch.xt3.shift)={vdd} v(xcore.xswitch.xt3.shift_b)=0
+.ic v(xcore.xswitch.xt4.shift)={vdd} v(xcore.xswitch.xt4.shift_b)=0
+.ic v(xcore.xswitch.xt5.shift)={vdd} v(xcore.xswitch.xt5.shift_b)=0
+.ic v(xcore.xswitch.xt6.shift)={vdd} v(xcore.xswitch.xt6.shift_b)=0
+.ic v(xcore.xswitch.xb0.shift)={vdd} v(xcore.xswitch.xb0.shift_b)=0
+.ic v(xcore.xswitch.xb1.shift)={vdd} v(xcore.xswitch.xb1.shift_b)=0
+.ic v(xcore.xswitch.xb2.shift)={vdd} v(xcore.xswitch.xb2.shift_b)=0
+.ic v(xcore.xswitch.xb3.shift)={vdd} v(xcore.xswitch.xb3.shift_b)=0
+.ic v(xcore.xswitch.xb4.shift)={vdd} v(xcore.xswitch.xb4.shift_b)=0
+.ic v(xcore.xswitch.xb5.shift)={vdd} v(xcore.xswitch.xb5.shift_b)=0
+.ic v(xcore.xswitch.xterm.shift)={vdd} v(xcore.xswitch.xterm.shift_b)=0
 
 .option method=gear reltol=1e-4
 .control
-save v(vlad) v(vrefb) v(vrefsrc) v(dvdd) v(xsw.dvok)
+save v(vlad) v(vrefb) v(vrefsrc) v(dvdd) v(xcore.xswitch.dvok)
 tran 1u 1.1m
 
 * Show the array alive: VREFB at VREFIN and VLAD at code 64 at the end

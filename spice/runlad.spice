@@ -6,11 +6,8 @@
 Xbias IB_REF IB_OUT AVDD VSS bias
 * VFB is tied to VREFB here, at the ladder, so the buffer senses the rail where the legs take it
 Xrefbuf VREFIN VREFB VREFB IB_REF AVDD VSS refbuf
-Xswitch THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
-+ LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
-+ VREFB AVDD DVDD VSS switch_array
-Xladder VLAD LEG_T0 LEG_T1 LEG_T2 LEG_T3 LEG_T4 LEG_T5 LEG_T6 LEG_B0 LEG_B1 LEG_B2 LEG_B3 LEG_B4 LEG_B5 LEG_TERM
-+ VSS ladder
+Xcore THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 BIN5
++ VLAD VREFB AVDD DVDD VSS runlad_core
 XCVLAD VLAD VSS cparasitic C=60f ; VLAD route to the output buffer, about 300 um
 Xoutbuf VLAD VOUT VOUT IB_OUT AVDD VSS outbuf
 .ends runlad_analog
@@ -23,4 +20,3 @@ Xanalog THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN
 + VREFIN VOUT AVDD DVDD VSS runlad_analog
 .ends runlad
 
-.include switch_array.spice
