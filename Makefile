@@ -27,7 +27,7 @@ $(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no subcircuit $*"; exit 1; }
 
 # Drawn core: Magic script, its wiring figures and the GDS that sign-off reads
-LAYOUT_SOURCES = layout/setup.tcl layout/runlad_core.tcl layout/sw_unit.tcl layout/sw_leg.tcl layout/draw.sh layout/finish_gds.py xschem/ladder_table.tcl
+LAYOUT_SOURCES = layout/setup.tcl layout/runlad_core.tcl layout/sw_unit.tcl layout/sw_leg.tcl layout/leg_cell.tcl layout/draw.sh layout/finish_gds.py xschem/ladder_table.tcl
 
 layout: $(BUILD)/layout/runlad_core.gds
 

@@ -2,9 +2,9 @@
 # Runlad core drawing
 #
 # Usage: layout/draw.sh OUTPUT_DIR [PICTURE]
-# Draws the unit switch, the two leg switches and the core with Magic,
-# prints the core's wiring figures and writes a GDS of each cell, the
-# core's with the EXTBlock layer that Magic leaves out.
+# Draws the unit switch, the two leg switches, the leg driver, the two leg
+# cells and the core with Magic, prints the core's wiring figures and writes
+# a GDS of each cell, the core's with the EXTBlock layer that Magic leaves out.
 set -eu
 
 out=${1:?usage: layout/draw.sh OUTPUT_DIR [PICTURE]}
@@ -28,18 +28,25 @@ run_magic() {
 
 mkdir -p "$out"
 rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
-    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds"
+    "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds" \
+    "$out/leg_cell_8.gds" "$out/leg_cell_4.gds"
 
-# Draw the unit switch and the leg switches, checked as cells of their own until the legs place them
+# Draw the unit switch and the leg switches
 echo "draw.sh: drawing sw_unit, leg_switch_8 and leg_switch_4 with Magic (log in $out/sw_unit.log)"
 run_magic sw_unit sw_unit.log
 for cell in sw_unit leg_switch_8 leg_switch_4; do
     test -s "$out/$cell.gds" || { echo "draw.sh: Magic wrote no GDS for $cell" >&2; exit 1; }
 done
 
-# Place the leg driver's devices, not yet wired and so not checked
-echo "draw.sh: placing sw_leg with Magic (log in $out/sw_leg.log)"
+# Draw the leg driver, then the leg cells that read it and the switch columns back
+echo "draw.sh: drawing sw_leg with Magic (log in $out/sw_leg.log)"
 run_magic sw_leg sw_leg.log
+test -s "$out/sw_leg.gds" || { echo "draw.sh: Magic wrote no GDS for sw_leg" >&2; exit 1; }
+echo "draw.sh: drawing leg_cell_8 and leg_cell_4 with Magic (log in $out/leg_cell.log)"
+run_magic leg_cell leg_cell.log
+for cell in leg_cell_8 leg_cell_4; do
+    test -s "$out/$cell.gds" || { echo "draw.sh: Magic wrote no GDS for $cell" >&2; exit 1; }
+done
 
 # Draw the core
 echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"

@@ -153,13 +153,14 @@ proc leg_switch {name dummies} {
     }
 
     # Tie the dummies' LEG and VREFB to VSS through the tie stripe
+    # The Metal5 bridge sits at the far end of the dummies, where the leg cell keeps Metal5 free
     if {$dummies} {
         set leg_x [dict get $line_x LEG]
         set vrefb_x [dict get $line_x VREFB]
         rect metal4 [expr {$leg_x - 0.3}] [expr {$split + 0.3}] [expr {$leg_x + 0.3}] $top
         rect metal4 [expr {$vrefb_x - 0.3}] [expr {$split + 0.3}] [expr {$vrefb_x + 0.3}] $top
-        set y1 [expr {$split + 0.6}]
-        set y2 [expr {$split + 1.4}]
+        set y1 [expr {$top - 1.4}]
+        set y2 [expr {$top - 0.6}]
         stack {metal1 metal2 metal3 metal4} $tie_x1 $y1 $tie_x2 $y2
         rect metal4 [expr {$leg_x - 0.3}] $y1 $tie_x2 $y2
         rect metal4 [expr {$vrefb_x - 0.3}] $y1 [expr {$vrefb_x + 0.3}] $y2

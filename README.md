@@ -104,8 +104,8 @@ To work on one bench at one corner, run for example `signoff sim signoff/runlad.
 | Folder | Holds |
 |---|---|
 | `xschem/` | leaf schematics and symbols (`ladder`, `sw_leg`, `sw_unit`, `refbuf`, `outbuf`, `bias`), the ladder's writer with its unit table (`ladder_gen.tcl`, `ladder_table.tcl`), and `xschemrc` |
-| `spice/` | `switch_array.spice`, the top level `runlad.spice` and the drawn core's LVS netlist `runlad_core.spice`, written by hand |
-| `layout/` | the Magic script of the drawn core `runlad_core` and its helpers (`make layout`, doc/core_layout.md) |
+| `spice/` | `switch_array.spice`, the top level `runlad.spice`, the drawn core's LVS netlist `runlad_core.spice` and the leg cells' `leg_cell.spice`, written by hand |
+| `layout/` | the Magic scripts of the drawn core `runlad_core`, the switch cells, the leg driver and the leg cells, and their helpers (`make layout`, doc/core_layout.md) |
 | `rtl/` | the decoder in SystemVerilog |
 | `flow/` | the decoder's mapping onto the sg13g2 standard cells (`make decoder-netlist`) |
 | `meas/` | the Tcl measurement of DNL, INL, settling time and glitch impulse |

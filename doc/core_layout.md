@@ -2,7 +2,7 @@
 
 The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It now holds the ladder, its dummy ring and the VREFB decoupling capacitor. The switch legs and the DVDD-present detector are not placed in it yet. Their row is left free below the array, with its pins, ties and rails in place.
 
-The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own, checked by the same configuration (see "Switch cells" below). The leg driver (`sw_leg`) is placed but not wired, and the detector is not drawn.
+The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl`, the leg driver (`sw_leg`) by `layout/sw_leg.tcl`, and the two leg cells that join them by `layout/leg_cell.tcl`. All of them are cells of their own, checked by the same configuration (see "Switch cells" and "Leg cells" below), and none is placed in the core yet. The detector is not drawn.
 
 ![runlad_core](runlad_core.png)
 
@@ -40,9 +40,9 @@ The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. Note that t
 
 | Command | Result |
 |---|---|
-| `make layout` | `build/layout/runlad_core.gds`, the switch cells' GDS and the figures |
+| `make layout` | `build/layout/runlad_core.gds`, the GDS of the switch cells, the leg driver and the leg cells, and the figures |
 | `make layout-picture` | the same, and `doc/runlad_core.png` |
-| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core and the switch cells, extraction, the wiring rows, the DNL row and the planted strap fault |
+| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core, the switch cells, the leg driver and the leg cells, extraction, the wiring rows, the DNL row and the planted strap fault |
 | `signoff extract signoff/runlad_core.toml runlad_core` | `build/extracted/runlad_core.spice` |
 
 Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. In the DNL row's deck (`benches/linearity_core.sp`) the extracted core replaces the ladder, while the switch legs, buffers and bias stay schematic.
@@ -84,7 +84,7 @@ The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest,
 | GATE_UP_B | Metal4 line | x = 8.5 |
 | VSS | Metal1 tie stripe | x = 1.35 to 1.95 |
 
-`leg_switch_8` and `leg_switch_4` stack eight units into one column of 10.9 um by 65.8 um, the subcircuits of the same names in `spice/switch_array.spice`. They differ only in the Metal4 lines of LEG and VREFB. In `leg_switch_8` both run the full column. In `leg_switch_4` they are cut above the fourth unit, and the upper four (the dummies) have their LEG and VREFB lines tied to the VSS stripe through a Metal5 bridge and a via stack. The thermometer legs, bit 5 and the termination take `leg_switch_8`, bits 0 to 4 take `leg_switch_4`. Note that LVS drops the dummies because their devices are shorted, so only DRC covers them.
+`leg_switch_8` and `leg_switch_4` stack eight units into one column of 10.9 um by 65.8 um, the subcircuits of the same names in `spice/switch_array.spice`. They differ only in the Metal4 lines of LEG and VREFB. In `leg_switch_8` both run the full column. In `leg_switch_4` they are cut above the fourth unit, and the upper four (the dummies) have their LEG and VREFB lines tied to the VSS stripe through a Metal5 bridge and a via stack in the top unit, where the leg cell keeps Metal5 free. The thermometer legs, bit 5 and the termination take `leg_switch_8`, bits 0 to 4 take `leg_switch_4`. Note that LVS drops the dummies because their devices are shorted, so only DRC covers them.
 
 | Cell | DRC | LVS | Area |
 |---|---|---|---|
@@ -93,23 +93,49 @@ The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest,
 | leg_switch_4 | clean | match | 714.9 um2 |
 
 
-## Leg driver placement
+## Leg cells
 
-`layout/sw_leg.tcl` places the 34 devices of `build/xschem/sw_leg.spice` from the kit's generators in a column 11.0 um wide and 92.8 um tall. From the bottom, the regions are the LV input NMOS (M1, M3, M6), the HV NMOS, the LV PMOS M5 in its own DVDD well, and the HV PMOS in one AVDD well, with a substrate tie stripe between the NMOS regions and a well tie stripe at both ends of each well. M27 (eight fingers of 5 um) is the widest device at 10.3 um. The short LV gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.2 um from the drain at 0.13 um.
+A leg cell holds one switch leg of `spice/switch_array.spice`: the driver `sw_leg` in a column on the left and a switch column on the right. `leg_cell_8` takes `leg_switch_8` and `leg_cell_4` takes `leg_switch_4`, so the thermometer legs, bit 5 and the termination use the first and bits 0 to 4 the second. Both cells are 24.2 um by 100 um (2,420 um2), the footprint that the core's leg row is reworked to, one slot between two tie stripes. Their LVS schematic is `spice/leg_cell.spice`, where each cell instantiates `sw_leg` and its switch column.
 
-The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The n-wells overhang the column by 0.6 um on each side, so the driver (12.2 um) and a switch column (10.9 um) fit side by side in the slot's 24.2 um with 1.1 um to share between them and the tie stripes. The leg cell will be about 95 um tall, so the leg row grows from 46 um to about 100 um, and the rails and tie stripes move with it.
+The switch column stands upside down at x = 13.4, with its unit centres at y = 82 - 8 k for unit k. The real units of a four-unit leg are then on top, and LEG leaves the column's top end on Metal4 and rises on a 5 um wide stack of Metal2 to Metal4 to the pin. VREFB reaches the real units' Metal4 line from its strap on a 1.4 um Metal5 runner that crosses the dummies, with Via4 only above y = 55. The column's tie stripe runs down on Metal1 to a via stack under the VSS strap. The driver's three gate outputs leave it on Metal3 and cross to the column's gate lines at y = 60 (GATE_DOWN), 68 (GATE_UP) and 76 (GATE_UP_B), in bands of units 3, 2 and 1 that hold no Metal3.
+
+| Net | Layer | Place (cell um) |
+|---|---|---|
+| IN | Metal2 | x = 11.6 to 12.6, y = 0 to 1.0 |
+| DVOK | Metal5 strap, full width | y = 5.0 to 6.0 |
+| LEG | Metal2 | x = 2.1 to 22.1, y = 99.0 to 100.0 |
+| VREFB | Metal5 strap, full width | y = 24.0 to 36.0 |
+| AVDD | Metal5 strap, full width | y = 86.0 to 90.0 |
+| DVDD | Metal5 strap, full width | y = 2.0 to 4.0 |
+| VSS | Metal5 strap, full width | y = 8.0 to 20.0 |
+
+The ports are labelled on these layers, in this order. No other Metal5 reaches the cell's left or right edge, and nothing is drawn on TopMetal1 or TopMetal2, so the core can run its rails there and drop via stacks onto the straps.
+
+`sw_leg` places the 28 devices of `build/xschem/sw_leg.spice` from the kit's generators in six rows, 12.6 um by 90 um with its strap pieces (1,134 um2). From the bottom, the rows are the LV input NMOS (M6, M1, M3) beside M5 in its own DVDD well, the level shifter's HV NMOS (M10, M11, M16, M15, M2, M4), the output HV NMOS (M19, M20, M22, M26, M25, M28), and three HV PMOS rows in one AVDD well (M7, M8, M12, M9, then M13, M14, M23, M24, M21, then M17, M18, M27). Each row stands on its own tie rail, a substrate tie for an NMOS row and a well tie for a PMOS row, and the sources on that rail drop to it on Metal1. Gates are contacted at the top only. Every other terminal rises on a Metal2 stub to a Metal3 track above its row, except the cascode sources of M2 and M4, which drop to the tracks of the input row. Nets that leave their row run on Metal4 lines, and the VSS and AVDD rails are joined by Metal4 lines that drop from their straps through Via4.
+
+The HV devices of a row sit 0.5 um (NMOS) or 0.34 um (PMOS) apart, so that their ThickGateOx and pSD merge instead of leaving gaps below TGO.e and pSD.b. Every N+ area lies within 5.6 um of a substrate tie, the farthest being the upper end of M28. On the left, the AVDD well is the shape closest to the neighbouring tie stripe, 0.3 um from the cell edge against the 0.24 um that NW.f asks. On the right, the switch column's n-well ends 0.58 um from the edge.
+
+The cells were checked on this branch with `signoff run signoff/runlad_core.toml --only drc` and `--only lvs`. Both were also placed side by side between three vertical tie stripes and two horizontal ones in a scratch cell outside the project, and `signoff run --only drc` on a scratch configuration found no error there either.
+
+| Cell | DRC | LVS | Area |
+|---|---|---|---|
+| sw_leg | clean | match, 28 devices and 8 ports | 1,134 um2 |
+| leg_cell_8 | clean | match, 52 devices and 7 ports | 2,420 um2 |
+| leg_cell_4 | clean | match, 52 devices and 7 ports | 2,420 um2 |
+
+The leg cells have not been simulated from their extracted netlists, and the core's leg row still has to be reworked to this interface.
 
 ## Sign-off status
 
-The results below come from one `signoff run signoff/runlad_core.toml` on this branch, with the ladder, the capacitor and the switch cells drawn and the legs not placed.
+The DRC and LVS rows below come from `signoff run signoff/runlad_core.toml --only drc` and `--only lvs` on the branch that drew the leg cells. The other rows come from an earlier full `signoff run signoff/runlad_core.toml`, with the ladder, the capacitor and the switch cells drawn and the legs not placed, and were not run again.
 
 | Check | Result |
 |---|---|
-| DRC | clean on runlad_core, sw_unit, leg_switch_8 and leg_switch_4 |
-| LVS | match on the same four cells |
+| DRC | clean on runlad_core, sw_unit, leg_switch_8, leg_switch_4, sw_leg, leg_cell_8 and leg_cell_4 |
+| LVS | match on the same seven cells |
 | Wiring rows | all eleven met, with the figures above |
 | Planted fault `core_narrow_strap` | caught |
-| DNL row | not measured, because `sw_leg` has no layout |
+| DNL row | not measured, because the leg cells are not placed in the core yet |
 
 Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The cause has not been found yet.
 
@@ -117,7 +143,6 @@ Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is o
 
 The following is still to be done, in this order:
 
-- the wiring of the `sw_leg` driver, then the leg cell that joins it to a switch column through the Metal4 gate lines
 - the fourteen leg cells placed in phase 1's slots, their LEG lines stacked up to the leg pins and their VREFB and VSS stacked up to the TopMetal2 rails
 - the DVDD-present detector (XMD1 to XMD10) in free slot 3 or 15, and DVOK along the row
 - the switch lines, AVDD and DVDD as ports on metal, and `spice/runlad_core.spice` as the full core without the wire loads of `spice/switch_array.spice`
