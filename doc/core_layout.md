@@ -45,7 +45,7 @@ The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. Note that t
 | `signoff run signoff/runlad_core.toml` | DRC and LVS of the core, the switch cells, the leg driver and the leg cells, extraction, the wiring rows, the DNL row and the planted strap fault |
 | `signoff extract signoff/runlad_core.toml runlad_core` | `build/extracted/runlad_core.spice` |
 
-Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. In the DNL row's deck (`benches/linearity_core.sp`) the extracted core replaces the ladder, while the switch legs, buffers and bias stay schematic.
+Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. In the DNL row's deck (`benches/linearity_core.sp`) the extracted core replaces the ladder, and the extracted leg driver and leg switches replace theirs, while the buffers and bias stay schematic. The wire loads of `spice/switch_array.spice` still stand in for the leg row's wiring.
 
 ## Leg row
 
@@ -127,7 +127,7 @@ The leg cells have not been simulated from their extracted netlists, and the cor
 
 ## Sign-off status
 
-The DRC and LVS rows below come from `signoff run signoff/runlad_core.toml --only drc` and `--only lvs` on the branch that drew the leg cells. The other rows come from an earlier full `signoff run signoff/runlad_core.toml`, with the ladder, the capacitor and the switch cells drawn and the legs not placed, and were not run again.
+The DRC and LVS rows below come from `signoff run signoff/runlad_core.toml --only drc` and `--only lvs`, and the DNL row from the nominal runs described under the table, all on the branch that drew the leg cells. The wiring and fault rows come from an earlier full `signoff run signoff/runlad_core.toml`, with the ladder, the capacitor and the switch cells drawn and the legs not placed, and were not run again.
 
 | Check | Result |
 |---|---|
@@ -135,9 +135,17 @@ The DRC and LVS rows below come from `signoff run signoff/runlad_core.toml --onl
 | LVS | match on the same seven cells |
 | Wiring rows | all eleven met, with the figures above |
 | Planted fault `core_narrow_strap` | caught |
-| DNL row | not measured, because the leg cells are not placed in the core yet |
+| DNL row, nominal | met at tt, slow and fast, see below |
 
-Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The cause has not been found yet.
+With the leg driver drawn, the DNL row runs on the extracted ladder, capacitor, leg driver and leg switches. The nominal runs below come from `signoff sim signoff/runlad_core.toml linearity --corner C --samples 0`. The mismatch samples were not run.
+
+| Corner | DNL | INL |
+|---|---|---|
+| tt | 0.0046 LSB | 0.0155 LSB |
+| slow | 0.0251 LSB | 0.0438 LSB |
+| fast | 0.0317 LSB | 0.0600 LSB |
+
+Note that the earlier full run's DNL bench reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The nominal slow run above found its end points, and the cause of the earlier dead deck has not been found.
 
 ## Not drawn yet
 
