@@ -2,7 +2,7 @@
 
 The core is drawn by `layout/runlad_core.tcl`, a Magic script that places the kit's own rppd and cmim generators and types out the wiring between them. It holds the ladder, its dummy ring, the VREFB decoupling capacitor and the leg row below the array. The row places the fourteen leg cells (`leg_cell_8`, `leg_cell_4`) and the DVDD-present detector (`dvdd_detect`) in 25 um slots, with the rails, strap joins and switch lines between them.
 
-The leg cells are written by `layout/sw_leg.tcl` to `build/layout/leg_cell_8.gds` and `leg_cell_4.gds`, and the core reads them from there. Until that script writes them, `make layout` stops at the core with "no GDS of leg_cell_8". You can draw the core against leg cells in another folder with `RUNLAD_LEG_DIR=FOLDER make layout`. The detector is drawn by `layout/dvdd_detect.tcl` (see "Detector cell" below). The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl` as cells of their own (see "Switch cells").
+The unit switch and the two switches of a leg are drawn by `layout/sw_unit.tcl`, the leg driver (`sw_leg`) by `layout/sw_leg.tcl`, the two leg cells that join them by `layout/leg_cell.tcl`, and the detector by `layout/dvdd_detect.tcl`. Each is also checked as a cell of its own by the same configuration (see "Switch cells", "Leg cells" and "Detector cell" below). The core reads the leg cells from `build/layout/leg_cell_8.gds` and `leg_cell_4.gds`, and `RUNLAD_LEG_DIR=FOLDER make layout` draws it against leg cells in another folder.
 
 ![runlad_core](runlad_core.png)
 
@@ -53,12 +53,12 @@ The wiring adds about 0.001 LSB of DNL and INL. The leg row is being redrawn for
 
 | Command | Result |
 |---|---|
-| `make layout` | `build/layout/runlad_core.gds`, the switch cells' and the detector's GDS, and the figures |
+| `make layout` | `build/layout/runlad_core.gds`, the GDS of the switch cells, the leg driver, the leg cells and the detector, and the figures |
 | `make layout-picture` | the same, and `doc/runlad_core.png` |
-| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core, the leg cells, the detector and the switch cells, extraction, the wiring rows, the DNL row and the planted strap fault |
+| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core and of each of its cells, extraction, the wiring rows, the DNL row and the planted strap fault |
 | `signoff extract signoff/runlad_core.toml runlad_core` | `build/extracted/runlad_core.spice` |
 
-Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`. It holds the ladder, the fourteen leg cells, the detector and the three capacitor plates, and it takes the leg cells' subcircuits from `spice/leg_cell.spice`. Its capacitor lines must match `cap_side` and `cap_count` in the script. Note that the DNL row's deck (`benches/linearity_core.sp`) still wires the core by its former ports, with the legs outside it, so it must follow the new ports before the row can run.
+Magic leaves EXTBlock out of the rppd units, so `layout/finish_gds.py` adds it around every resistor body before sign-off reads the GDS. The LVS schematic is `spice/runlad_core.spice`, which places the switch array and the ladder of the benches, so that the extracted core's nets carry their names (`xswitch_xt0_shift` for `xswitch.xt0.shift`). The capacitor lines of `spice/switch_array.spice` must match `cap_side` and `cap_count` in the script. The DNL row runs the converter's own linearity deck (`benches/linearity.sp`) with the extracted core and the schematic buffers and bias. The wire loads in `spice/switch_array.spice` are `cparasitic` devices, which LVS ignores and the extracted netlist does not hold.
 
 ## Leg row
 
@@ -125,7 +125,7 @@ Active, poly, n-well and Metal1 keep at least 7.8 um from the cell's left and ri
 | GATE_UP_B | Metal4 line | x = 8.5 |
 | VSS | Metal1 tie stripe | x = 1.35 to 1.95 |
 
-`leg_switch_8` and `leg_switch_4` stack eight units into one column of 10.9 um by 65.8 um, the subcircuits of the same names in `spice/switch_array.spice`. They differ only in the Metal4 lines of LEG and VREFB. In `leg_switch_8` both run the full column. In `leg_switch_4` they are cut above the fourth unit, and the upper four (the dummies) have their LEG and VREFB lines tied to the VSS stripe through a Metal5 bridge and a via stack. The thermometer legs, bit 5 and the termination take `leg_switch_8`, bits 0 to 4 take `leg_switch_4`. Note that LVS drops the dummies because their devices are shorted, so only DRC covers them.
+`leg_switch_8` and `leg_switch_4` stack eight units into one column of 10.9 um by 65.8 um, the subcircuits of the same names in `spice/switch_array.spice`. They differ only in the Metal4 lines of LEG and VREFB. In `leg_switch_8` both run the full column. In `leg_switch_4` they are cut above the fourth unit, and the upper four (the dummies) have their LEG and VREFB lines tied to the VSS stripe through a Metal5 bridge and a via stack in the top unit, where the leg cell keeps Metal5 free. The thermometer legs, bit 5 and the termination take `leg_switch_8`, bits 0 to 4 take `leg_switch_4`. Note that LVS drops the dummies because their devices are shorted, so only DRC covers them.
 
 | Cell | DRC | LVS | Area |
 |---|---|---|---|
@@ -134,35 +134,63 @@ Active, poly, n-well and Metal1 keep at least 7.8 um from the cell's left and ri
 | leg_switch_4 | clean | match | 714.9 um2 |
 
 
-## Leg driver placement
+## Leg cells
 
-`layout/sw_leg.tcl` places the 34 devices of `build/xschem/sw_leg.spice` from the kit's generators in a column 11.0 um wide and 92.8 um tall. From the bottom, the regions are the LV input NMOS (M1, M3, M6), the HV NMOS, the LV PMOS M5 in its own DVDD well, and the HV PMOS in one AVDD well, with a substrate tie stripe between the NMOS regions and a well tie stripe at both ends of each well. M27 (eight fingers of 5 um) is the widest device at 10.3 um. The short LV gates are contacted on Metal1 only, because the generator's Metal2 gate pad lies 0.2 um from the drain at 0.13 um.
+A leg cell holds one switch leg of `spice/switch_array.spice`: the driver `sw_leg` in a column on the left and a switch column on the right. `leg_cell_8` takes `leg_switch_8` and `leg_cell_4` takes `leg_switch_4`, so the thermometer legs, bit 5 and the termination use the first and bits 0 to 4 the second. Both cells are 24.2 um by 100 um (2,420 um2), the footprint that the core's leg row is reworked to, one slot between two tie stripes. Their LVS schematic is `spice/leg_cell.spice`, where each cell instantiates `sw_leg` and its switch column.
 
-The devices are not wired yet, so the cell is not in the configuration. Its only DRC errors on a scratch run are 12 Metal1 and 86 Metal2 pads below the minimum area (M1.d, M2.d), every one of them a terminal that the wiring will extend. Placement, wells and ties are clean. The n-wells overhang the column by 0.6 um on each side, so the driver (12.2 um) and a switch column (10.9 um) fit side by side in the slot's 24.2 um with 1.1 um to share between them and the tie stripes. The leg cells are 100 um tall, the height of the row's slots.
+The switch column stands upside down at x = 13.4, with its unit centres at y = 82 - 8 k for unit k. The real units of a four-unit leg are then on top, and LEG leaves the column's top end on Metal4 and rises on a 5 um wide stack of Metal2 to Metal4 to the pin. VREFB reaches the real units' Metal4 line from its strap on a 1.4 um Metal5 runner that crosses the dummies, with Via4 only above y = 55. The column's tie stripe runs down on Metal1 to a via stack under the VSS strap. The driver's three gate outputs leave it on Metal3 and cross to the column's gate lines at y = 60 (GATE_DOWN), 68 (GATE_UP) and 76 (GATE_UP_B), in bands of units 3, 2 and 1 that hold no Metal3.
+
+| Net | Layer | Place (cell um) |
+|---|---|---|
+| IN | Metal2 | x = 11.6 to 12.6, y = 0 to 1.0 |
+| DVOK | Metal5 strap, full width | y = 5.0 to 6.0 |
+| LEG | Metal2 | x = 2.1 to 22.1, y = 99.0 to 100.0 |
+| VREFB | Metal5 strap, full width | y = 24.0 to 36.0 |
+| AVDD | Metal5 strap, full width | y = 86.0 to 90.0 |
+| DVDD | Metal5 strap, full width | y = 2.0 to 4.0 |
+| VSS | Metal5 strap, full width | y = 8.0 to 20.0 |
+
+The ports are labelled on these layers, in this order. No other Metal5 reaches the cell's left or right edge, and nothing is drawn on TopMetal1 or TopMetal2, so the core can run its rails there and drop via stacks onto the straps.
+
+`sw_leg` places the 28 devices of `build/xschem/sw_leg.spice` from the kit's generators in six rows, 12.6 um by 90 um with its strap pieces (1,134 um2). From the bottom, the rows are the LV input NMOS (M6, M1, M3) beside M5 in its own DVDD well, the level shifter's HV NMOS (M10, M11, M16, M15, M2, M4), the output HV NMOS (M19, M20, M22, M26, M25, M28), and three HV PMOS rows in one AVDD well (M7, M8, M12, M9, then M13, M14, M23, M24, M21, then M17, M18, M27). Each row stands on its own tie rail, a substrate tie for an NMOS row and a well tie for a PMOS row, and the sources on that rail drop to it on Metal1. Gates are contacted at the top only. Every other terminal rises on a Metal2 stub to a Metal3 track above its row, except the cascode sources of M2 and M4, which drop to the tracks of the input row. Nets that leave their row run on Metal4 lines, and the VSS and AVDD rails are joined by Metal4 lines that drop from their straps through Via4.
+
+The HV devices of a row sit 0.5 um (NMOS) or 0.34 um (PMOS) apart, so that their ThickGateOx and pSD merge instead of leaving gaps below TGO.e and pSD.b. Every N+ area lies within 5.6 um of a substrate tie, the farthest being the upper end of M28. On the left, the AVDD well is the shape closest to the neighbouring tie stripe, 0.3 um from the cell edge against the 0.24 um that NW.f asks. On the right, the switch column's n-well ends 0.58 um from the edge.
+
+The cells were checked on this branch with `signoff run signoff/runlad_core.toml --only drc` and `--only lvs`. Both were also placed side by side between three vertical tie stripes and two horizontal ones in a scratch cell outside the project, and `signoff run --only drc` on a scratch configuration found no error there either.
+
+| Cell | DRC | LVS | Area |
+|---|---|---|---|
+| sw_leg | clean | match, 28 devices and 8 ports | 1,134 um2 |
+| leg_cell_8 | clean | match, 52 devices and 7 ports | 2,420 um2 |
+| leg_cell_4 | clean | match, 52 devices and 7 ports | 2,420 um2 |
+
 
 ## Sign-off status
 
-The results below come from `signoff run signoff/runlad_core.toml` with `--only drc` and with `--only lvs` on this branch, after `make layout` with the stand-in leg cells. The stand-ins hold only the pads, straps and labels of the leg cell's boundary, and they stay outside the project.
+The DRC and LVS rows below come from `signoff run signoff/runlad_core.toml --only drc` and `--only lvs`, and the DNL row from the nominal runs described under the table, all on the branch that drew the leg cells. The wiring and fault rows come from an earlier full `signoff run signoff/runlad_core.toml`, with the ladder, the capacitor and the switch cells drawn and the legs not placed, and were not run again.
 
 | Check | Result |
 |---|---|
-| DRC | clean on runlad_core, dvdd_detect, sw_unit, leg_switch_8 and leg_switch_4 |
-| LVS | match on dvdd_detect, sw_unit, leg_switch_8 and leg_switch_4 |
-| LVS of runlad_core | open, because `spice/leg_cell.spice` is not on this branch; with the stand-ins and an empty subcircuit for each leg cell it matched (scratch configuration) |
-| DRC and LVS of leg_cell_8 and leg_cell_4 | open, because their GDS and schematic are not on this branch |
-| Wiring rows | all eleven met with the figures above, from `layout/wiring.sh` by hand, because the bench needs the extracted core |
-| Planted fault `core_narrow_strap` | the patch still applies and raises `leg_t_max_ohm` to 2.343 ohm on a drawing by hand, not run by sign-off |
-| DNL row | not measured, because the leg cells have no layout |
+| DRC | clean on runlad_core, sw_unit, leg_switch_8, leg_switch_4, sw_leg, leg_cell_8 and leg_cell_4 |
+| LVS | match on the same seven cells |
+| Wiring rows | all eleven met, with the figures above |
+| Planted fault `core_narrow_strap` | caught |
+| DNL row, nominal | met at tt, slow and fast, see below |
 
-Note that the core's DRC with the stand-ins covers the ladder, the capacitor, the detector and all the row's wiring, but nothing inside a leg cell, nor any spacing between a leg cell's own shapes and the row's. The LVS with the stand-ins shows that every pad, strap and switch line reaches its net, but not that the leg cells' own nets do. The tie distance does not cover the leg cells' N+ yet either.
+With the leg driver drawn, the DNL row runs on the extracted ladder, capacitor, leg driver and leg switches. The nominal runs below come from `signoff sim signoff/runlad_core.toml linearity --corner C --samples 0`. The mismatch samples were not run.
 
-Note that the DNL bench also reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The cause has not been found yet.
+| Corner | DNL | INL |
+|---|---|---|
+| tt | 0.0046 LSB | 0.0155 LSB |
+| slow | 0.0251 LSB | 0.0438 LSB |
+| fast | 0.0317 LSB | 0.0600 LSB |
+
+Note that the earlier full run's DNL bench reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The nominal slow run above found its end points, and the cause of the earlier dead deck has not been found.
 
 ## Not drawn yet
 
 The following is still to be done, in this order:
 
-- the wiring of the `sw_leg` driver, then the leg cells that join it to a switch column, written by `layout/sw_leg.tcl` with `spice/leg_cell.spice`
 - the core's DRC and LVS with the real leg cells, and the tie distance over their N+
-- `benches/linearity_core.sp` on the new ports, then the DNL bench on the full extracted core, with the presets on the extracted latch nodes
+- the DNL bench on the full extracted core, with the presets on the extracted latch nodes
 - `doc/runlad_core.png` redrawn with the leg cells
