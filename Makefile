@@ -101,8 +101,8 @@ generated-test:
 	@for file in ladder.sch; do \
 		cmp -s $(BUILD)/generated/$$file xschem/$$file || { echo "xschem/$$file differs from its writer's output"; exit 1; }; \
 	done
-	tclsh benches/code_sweep_gen.tcl > $(BUILD)/generated/code_sweep.spice
-	tclsh benches/code_sweep_gen.tcl 0.1 xcore.xswitch > $(BUILD)/generated/code_sweep_loops.spice
+	tclsh benches/code_sweep_gen.tcl 0.1 xdut.xcore.xswitch _ > $(BUILD)/generated/code_sweep.spice
+	tclsh benches/code_sweep_gen.tcl 0.1 xcore.xswitch _ > $(BUILD)/generated/code_sweep_loops.spice
 	@for file in code_sweep.spice code_sweep_loops.spice; do \
 		cmp -s $(BUILD)/generated/$$file benches/$$file || { echo "benches/$$file differs from its writer's output"; exit 1; }; \
 	done

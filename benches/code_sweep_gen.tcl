@@ -4,11 +4,12 @@
 # Types out benches/code_sweep.spice: the 13 switch lines of a DC code
 # sweep, a node that carries the code of each step, and one preset source on
 # each driver node of each switched leg. Run it from the project root:
-#   tclsh benches/code_sweep_gen.tcl > benches/code_sweep.spice
-#   tclsh benches/code_sweep_gen.tcl 0.1 xcore.xswitch > benches/code_sweep_loops.spice
-# The second form is for the stability bench, whose core is at the top. A
-# third argument of _ names the nets of an extracted core, a flat netlist in
-# which the array's nets are xswitch_gu_t0 and xswitch_xt0_shift.
+#   tclsh benches/code_sweep_gen.tcl 0.1 xdut.xcore.xswitch _ > benches/code_sweep.spice
+#   tclsh benches/code_sweep_gen.tcl 0.1 xcore.xswitch _ > benches/code_sweep_loops.spice
+# The second form is for the stability bench, whose core is at the top. The
+# separator _ names the nets of the extracted core, a flat netlist in which
+# the array's nets are xswitch_gu_t0 and xswitch_xt0_shift; a dot names them
+# in the schematic's hierarchy.
 
 # Preset conductance: 0.1 S pins a node against the leg's own drivers
 set g [expr {[llength $argv] > 0 ? [lindex $argv 0] : 0.1}]

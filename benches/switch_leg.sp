@@ -87,6 +87,24 @@ XR45 N4 N5 0 rppd w=2.5e-6 l=96e-6 b=0
 XR5L N5 VLAD 0 rppd w=2.5e-6 l=96e-6 b=0
 XCLAD VLAD 0 cparasitic C=100f
 
+* Wire loads of the array, estimated, since this bench runs it from its schematic
+XCDVOK xsw.dvok 0 cparasitic C=100f ; DVOK runs past all 14 legs
+XCVREFB VREFB 0 cparasitic C=200f ; VREFB rail along the array
+XCT0 LEG_T0 0 cparasitic C=20f ; leg wire to the ladder
+XCT1 LEG_T1 0 cparasitic C=20f ; leg wire to the ladder
+XCT2 LEG_T2 0 cparasitic C=20f ; leg wire to the ladder
+XCT3 LEG_T3 0 cparasitic C=20f ; leg wire to the ladder
+XCT4 LEG_T4 0 cparasitic C=20f ; leg wire to the ladder
+XCT5 LEG_T5 0 cparasitic C=20f ; leg wire to the ladder
+XCT6 LEG_T6 0 cparasitic C=20f ; leg wire to the ladder
+XCB0 LEG_B0 0 cparasitic C=20f ; leg wire to the ladder
+XCB1 LEG_B1 0 cparasitic C=20f ; leg wire to the ladder
+XCB2 LEG_B2 0 cparasitic C=20f ; leg wire to the ladder
+XCB3 LEG_B3 0 cparasitic C=20f ; leg wire to the ladder
+XCB4 LEG_B4 0 cparasitic C=20f ; leg wire to the ladder
+XCB5 LEG_B5 0 cparasitic C=20f ; leg wire to the ladder
+XCTERM LEG_TERM 0 cparasitic C=20f ; leg wire to the ladder
+
 * Latch pins for the operating points, released in the transient
 * The DC analyses and the transient's own operating point take each leg's state from its code source
 VPIN PIN 0 DC 1 PWL(0 1 1p 0)

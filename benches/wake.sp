@@ -27,24 +27,24 @@ XCORE THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 BIN0 BIN1 BIN2 BIN3 BIN4 
 XCVLAD VLAD 0 cparasitic C=60f ; VLAD route to the output buffer, about 300 um
 
 * Every level-shifter latch wakes in the pull-up state, held so through the operating point
-.ic v(xcore.xswitch.xt0.shift)={vdd} v(xcore.xswitch.xt0.shift_b)=0
-.ic v(xcore.xswitch.xt1.shift)={vdd} v(xcore.xswitch.xt1.shift_b)=0
-.ic v(xcore.xswitch.xt2.shift)={vdd} v(xcore.xswitch.xt2.shift_b)=0
-.ic v(xcore.xswitch.xt3.shift)={vdd} v(xcore.xswitch.xt3.shift_b)=0
-.ic v(xcore.xswitch.xt4.shift)={vdd} v(xcore.xswitch.xt4.shift_b)=0
-.ic v(xcore.xswitch.xt5.shift)={vdd} v(xcore.xswitch.xt5.shift_b)=0
-.ic v(xcore.xswitch.xt6.shift)={vdd} v(xcore.xswitch.xt6.shift_b)=0
-.ic v(xcore.xswitch.xb0.shift)={vdd} v(xcore.xswitch.xb0.shift_b)=0
-.ic v(xcore.xswitch.xb1.shift)={vdd} v(xcore.xswitch.xb1.shift_b)=0
-.ic v(xcore.xswitch.xb2.shift)={vdd} v(xcore.xswitch.xb2.shift_b)=0
-.ic v(xcore.xswitch.xb3.shift)={vdd} v(xcore.xswitch.xb3.shift_b)=0
-.ic v(xcore.xswitch.xb4.shift)={vdd} v(xcore.xswitch.xb4.shift_b)=0
-.ic v(xcore.xswitch.xb5.shift)={vdd} v(xcore.xswitch.xb5.shift_b)=0
-.ic v(xcore.xswitch.xterm.shift)={vdd} v(xcore.xswitch.xterm.shift_b)=0
+.ic v(xcore.xswitch_xt0_shift)={vdd} v(xcore.xswitch_xt0_shift_b)=0
+.ic v(xcore.xswitch_xt1_shift)={vdd} v(xcore.xswitch_xt1_shift_b)=0
+.ic v(xcore.xswitch_xt2_shift)={vdd} v(xcore.xswitch_xt2_shift_b)=0
+.ic v(xcore.xswitch_xt3_shift)={vdd} v(xcore.xswitch_xt3_shift_b)=0
+.ic v(xcore.xswitch_xt4_shift)={vdd} v(xcore.xswitch_xt4_shift_b)=0
+.ic v(xcore.xswitch_xt5_shift)={vdd} v(xcore.xswitch_xt5_shift_b)=0
+.ic v(xcore.xswitch_xt6_shift)={vdd} v(xcore.xswitch_xt6_shift_b)=0
+.ic v(xcore.xswitch_xb0_shift)={vdd} v(xcore.xswitch_xb0_shift_b)=0
+.ic v(xcore.xswitch_xb1_shift)={vdd} v(xcore.xswitch_xb1_shift_b)=0
+.ic v(xcore.xswitch_xb2_shift)={vdd} v(xcore.xswitch_xb2_shift_b)=0
+.ic v(xcore.xswitch_xb3_shift)={vdd} v(xcore.xswitch_xb3_shift_b)=0
+.ic v(xcore.xswitch_xb4_shift)={vdd} v(xcore.xswitch_xb4_shift_b)=0
+.ic v(xcore.xswitch_xb5_shift)={vdd} v(xcore.xswitch_xb5_shift_b)=0
+.ic v(xcore.xswitch_xterm_shift)={vdd} v(xcore.xswitch_xterm_shift_b)=0
 
 .option method=gear reltol=1e-4
 .control
-save v(vlad) v(vrefb) v(vrefsrc) v(dvdd) v(xcore.xswitch.dvok)
+save v(vlad) v(vrefb) v(vrefsrc) v(dvdd) v(xcore.xswitch_dvok)
 tran 1u 1.1m
 
 * Show the array alive: VREFB at VREFIN and VLAD at code 64 at the end

@@ -90,12 +90,13 @@ proc leg_cell {name switch} {
     }
 
     # Run LEG up past the AVDD strap to the pin on a 5 um wide stack of Metal2 to Metal4,
-    # which starts 0.6 um above the column so that it keeps its wide spacing to the gate lines
+    # which starts 0.6 um above the column so that it keeps its wide spacing to the gate lines.
+    # The stack reaches the top edge, where the core's pin stack meets it without a notch.
     set x [expr {$column_x + $leg_x}]
     lassign $leg_pin pin_x1 pin_y1 pin_x2 pin_y2
     set leg_y1 [expr {$column_top + 0.6}]
     rect metal4 [expr {$x - 0.3}] [expr {$column_top - 0.5}] [expr {$x + 0.3}] [expr {$leg_y1 + 0.2}]
-    stack {metal2 metal3 metal4} [expr {$column_x - 0.2}] $leg_y1 [expr {$column_x + 4.8}] [expr {$pin_y2 - 0.2}]
+    stack {metal2 metal3 metal4} [expr {$column_x - 0.2}] $leg_y1 [expr {$column_x + 4.8}] $pin_y2
     rect metal2 $pin_x1 $pin_y1 $pin_x2 $pin_y2
 
     # Feed the real units' VREFB line from the strap on Metal5, over the dummies of a four-unit leg,

@@ -48,24 +48,6 @@ XCDEC1 VREFB VSS cap_cmim w=75u l=75u ; holds the code-change kick to tens of mV
 XCDEC2 VREFB VSS cap_cmim w=75u l=75u
 XCDEC3 VREFB VSS cap_cmim w=75u l=75u
 
-* wire loads
-XCDVOK DVOK VSS cparasitic C=100f ; DVOK runs past all 14 legs
-XCVREFB VREFB VSS cparasitic C=200f ; VREFB rail along the array
-XCT0 LEG_T0 VSS cparasitic C=20f ; leg wire to the ladder
-XCT1 LEG_T1 VSS cparasitic C=20f ; leg wire to the ladder
-XCT2 LEG_T2 VSS cparasitic C=20f ; leg wire to the ladder
-XCT3 LEG_T3 VSS cparasitic C=20f ; leg wire to the ladder
-XCT4 LEG_T4 VSS cparasitic C=20f ; leg wire to the ladder
-XCT5 LEG_T5 VSS cparasitic C=20f ; leg wire to the ladder
-XCT6 LEG_T6 VSS cparasitic C=20f ; leg wire to the ladder
-XCB0 LEG_B0 VSS cparasitic C=20f ; leg wire to the ladder
-XCB1 LEG_B1 VSS cparasitic C=20f ; leg wire to the ladder
-XCB2 LEG_B2 VSS cparasitic C=20f ; leg wire to the ladder
-XCB3 LEG_B3 VSS cparasitic C=20f ; leg wire to the ladder
-XCB4 LEG_B4 VSS cparasitic C=20f ; leg wire to the ladder
-XCB5 LEG_B5 VSS cparasitic C=20f ; leg wire to the ladder
-XCTERM LEG_TERM VSS cparasitic C=20f ; leg wire to the ladder
-
 .ends switch_array
 
 * Leg switches of 8 and 4 units
