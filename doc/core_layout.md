@@ -20,7 +20,7 @@ Each lower unit's length comes from `xschem/ladder_table.tcl`, which the ladder'
 
 The upper heads of each slot are joined by a Metal1 and Metal2 strap above the row. Below the row, the A units and bridges run down on Metal1 to two node tracks and to the VLAD bus, all on Metal2 and Metal3. N1, N3 and N5 sit above the row, so each is brought down to track 2 by a crossing between the two units of its bridge pair. The B units stack down to Metal4 and Metal5 and drop 22 um wide over the bottom dummy row to the leg pins. VLAD leaves the bus centre on its own Metal3 sense line, which carries no current, to the right edge.
 
-The script prints the figures of its own geometry, at the process specification's typical sheet and via resistance. `layout/finish_gds.py` adds the tie distance, which it measures on the finished GDS. The `wiring` command bench in `signoff/runlad_core.toml` holds them as rows, so a narrow strap fails a row instead of the build. The figures below come from `layout/wiring.sh` run by hand on this branch, with pad-only stand-ins for the leg cells (`RUNLAD_LEG_DIR`) and the netlist of `signoff extract` on a scratch configuration. The ladder's figures did not change when the row was rebuilt.
+The script prints the figures of its own geometry, at the process specification's typical sheet and via resistance. `layout/finish_gds.py` adds the tie distance, which it measures on the finished GDS. The `wiring` command bench in `signoff/runlad_core.toml` holds them as rows, so a narrow strap fails a row instead of the build. The figures below are the wiring bench's of `signoff run signoff/runlad_core.toml` on commit 493e892, with the real leg cells in the row. The ladder's figures did not change when the row was rebuilt.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -30,13 +30,13 @@ The script prints the figures of its own geometry, at the process specification'
 | `bridge_ohm`, N5 through RBR5 and the bus to the sense point | 1.001 ohm | 2 ohm |
 | `vrefb_rail_uv`, 0.2 mA from the VREFB port to the farthest slot | 40.08 uV | 50 uV |
 | `vss_rail_uv`, 0.2 mA from the nearer rail end to the farthest slot | 43.04 uV | 50 uV |
-| `tie_distance_um`, N+ Activ outside NWell to a substrate tie | 4.9 um | 20 um |
+| `tie_distance_um`, N+ Activ outside NWell to a substrate tie | 5.2 um | 20 um |
 | `wide_space_metal1_um` | 0.75 um | 0.22 um |
 | `wide_space_metal2to5_um` | 1.0 um | 0.24 um |
 | `wide10_space_metal_um` | 1.0 um | 0.6 um |
 | `wide_space_topmetal2_um` | 5.0 um | 5.0 um |
 
-The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. The VREFB figure takes each end of the rail from its nearer crossing (see "Leg row") and ignores the other, so it is an upper bound. The tie distance covers every N+ area of the flattened core, so it counts the leg cells' own once their GDS is read. Note that the 4.9 um above covers only the detector's N+, because the stand-ins have none.
+The lower bits are printed too (1.28 to 1.67 ohm) but have no limit. The VREFB figure takes each end of the rail from its nearer crossing (see "Leg row") and ignores the other, so it is an upper bound. The tie distance covers every N+ area of the flattened core, 438 of them, the leg cells' and the detector's included.
 
 ### Linearity with the wiring added
 
@@ -47,7 +47,7 @@ The printed resistances were added once to the linearity bench, outside sign-off
 | tt | 0.0046 LSB | 0.0052 LSB | 0.0155 LSB | 0.0162 LSB |
 | slow | 0.0120 LSB | 0.0130 LSB | 0.0167 LSB | 0.0179 LSB |
 
-The wiring adds about 0.001 LSB of DNL and INL. The leg row is being redrawn for the leg cells, so the figures must be printed again after it, and the run repeated if they move by more than a few tenths of an ohm.
+The wiring adds about 0.001 LSB of DNL and INL. The leg and bridge figures did not change when the leg row was rebuilt for the leg cells, so the estimate stands. The extracted core that sign-off simulates holds capacitance only, so this estimate is the one place where the wire resistance enters the linearity.
 
 ## Building and checking
 
@@ -97,7 +97,7 @@ The Metal5 joins bridge the 0.8 um gaps between neighbouring cells and run throu
 | DVDD | Metal5 | both ends of the DVDD join |
 | VSS | TopMetal2 | both ends of the VSS rail |
 
-The switch lines of slots 4 to 12 run under the capacitor, below its Metal5 bottom plate on VSS. The thermometer lines sit at slots 8, 10, 6, 12, 4, 14 and 2 (THERM0 to THERM6) and the binary lines at slots 1, 5, 7, 11, 13 and 16 (BIN0 to BIN5). DVOK stays inside the core. The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip up to the feed. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot P2. The core measures 450 um by 540.9 um (243,390 um2, the `runlad_core.area_um2` figure of `signoff run` with `--only lvs` on a scratch configuration with the stand-ins).
+The switch lines of slots 4 to 12 run under the capacitor, below its Metal5 bottom plate on VSS. The thermometer lines sit at slots 8, 10, 6, 12, 4, 14 and 2 (THERM0 to THERM6) and the binary lines at slots 1, 5, 7, 11, 13 and 16 (BIN0 to BIN5). DVOK stays inside the core. The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip up to the feed. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot P2. The core measures 450 um by 540.9 um (243,390 um2, the `runlad_core.area_um2` figure of `signoff run signoff/runlad_core.toml`).
 
 ## Detector cell
 
@@ -167,30 +167,17 @@ The cells were checked on this branch with `signoff run signoff/runlad_core.toml
 
 ## Sign-off status
 
-The DRC and LVS rows below come from `signoff run signoff/runlad_core.toml --only drc` and `--only lvs`, and the DNL row from the nominal runs described under the table, all on the branch that drew the leg cells. The wiring and fault rows come from an earlier full `signoff run signoff/runlad_core.toml`, with the ladder, the capacitor and the switch cells drawn and the legs not placed, and were not run again.
+The results below come from one `signoff run signoff/runlad_core.toml` (`make signoff` in the project, not a clean clone) on commit 493e892, with every leg cell and the detector placed in the core. The DNL row runs the converter's linearity deck on the extracted core, with C-only parasitics, and with the reference buffer, the output buffer and the bias as schematic. Its presets act on the extracted latch and driver nets, whose names follow the schematic (`xswitch_xt0_shift` for `xswitch.xt0.shift`).
 
 | Check | Result |
 |---|---|
-| DRC | clean on runlad_core, sw_unit, leg_switch_8, leg_switch_4, sw_leg, leg_cell_8 and leg_cell_4 |
-| LVS | match on the same seven cells |
+| DRC | clean on runlad_core and on each of its drawn cells (sw_unit, leg_switch_8, leg_switch_4, sw_leg, leg_cell_8, leg_cell_4, dvdd_detect), 8 of 8 items |
+| LVS | match on the same cells, 9 of 9 items |
+| Extraction | runlad_core, 9.92 pF of wiring capacitance |
 | Wiring rows | all eleven met, with the figures above |
+| DNL row, extracted core | met at every corner, 0.0317 LSB at worst (fast) |
 | Planted fault `core_narrow_strap` | caught |
-| DNL row, nominal | met at tt, slow and fast, see below |
 
-With the leg driver drawn, the DNL row runs on the extracted ladder, capacitor, leg driver and leg switches. The nominal runs below come from `signoff sim signoff/runlad_core.toml linearity --corner C --samples 0`. The mismatch samples were not run.
+The core measures 243,390 um2 (the `runlad_core.area_um2` figure of that run). Its picture, `doc/runlad_core.png`, is drawn by `make layout-picture` from the same GDS.
 
-| Corner | DNL | INL |
-|---|---|---|
-| tt | 0.0046 LSB | 0.0155 LSB |
-| slow | 0.0251 LSB | 0.0438 LSB |
-| fast | 0.0317 LSB | 0.0600 LSB |
-
-Note that the earlier full run's DNL bench reported a dead deck at the slow corner ("VLAD is off its end points or VOUT does not follow it"), so its post found no weights there. The sweep is DC, so the capacitor does not enter it. A rerun of the slow corner alone (`signoff sim` with the deck's own figures printed) gave VOUT within 0.07 mV of VLAD, but no measured point was read as code 16, 448 or 511, so the end-point check compared against nothing. The code read at the measured points is where to look next. The nominal slow run above found its end points, and the cause of the earlier dead deck has not been found.
-
-## Not drawn yet
-
-The following is still to be done, in this order:
-
-- the core's DRC and LVS with the real leg cells, and the tie distance over their N+
-- the DNL bench on the full extracted core, with the presets on the extracted latch nodes
-- `doc/runlad_core.png` redrawn with the leg cells
+The converter's own configuration, `signoff/runlad.toml`, simulates its converter benches on the same extracted core, so DNL, INL, their mismatch samples, the glitch and the supply sequences there come from the drawn core. Only the switch-leg bench keeps the switch array's schematic, since it forces currents into the leg ends, which lie inside the core. That bench adds the array's estimated wire loads itself.

@@ -33,4 +33,4 @@ A looser reltol (1e-3), a larger gmin, KLU, pinning the inverter output IN_B, sw
 
 ## Still open
 
-At -40 C the fallbacks come only on steps where a leg goes down (steps 3 and 6 of the first six, with eight points). In a leg that is down, the node NOR_MID between the two off PMOS of the pull-up NOR is held by leakage alone, which at -40 C is some 1000 times smaller than at 27 C. Pinning NOR_MID to AVDD during the ramp made every step fall back, which points at that node. A preset that moves NOR_MID to its own leaked level would let every corner use eight points. It is not built. Since the linearity bench takes 56 codes instead of 512 (design note linearity_ci_time), the benches keep twelve points a step everywhere, which costs about half as much again as eight at tt and fast.
+At -40 C the fallbacks come only on steps where a leg goes down (steps 3 and 6 of the first six, with eight points). In a leg that is down, the node NOR_MID between the two off PMOS of the pull-up NOR is held by leakage alone, which at -40 C is some 1000 times smaller than at 27 C. Pinning NOR_MID to AVDD during the ramp made every step fall back, which points at that node. A preset that moves NOR_MID to its own leaked level would let every corner use eight points. It is not built. Since the linearity bench takes 56 codes instead of 512 (design note linearity_ci_time), the benches keep twelve points a step everywhere, which costs about half as much again as eight at tt and fast. The linearity benches now take twelve points a step below 0 C and eight above, read from the deck's temperature. On the schematic, the segment-weight run at tt gave the same DNL and INL with eight points as with twelve (0.00460 and 0.01553 LSB), and so did the run at fast (0.03197 and 0.03588 LSB) (scratch copies of the `linearity` deck, one thread each). At fast the eight-point run took 17.6 s against 20.7 s for twelve.
