@@ -123,3 +123,44 @@ C {lab_pin.sym} 3000 -230 0 1 {name=l57 lab=AVDD}
 C {lab_pin.sym} 3000 -170 0 1 {name=l58 lab=PULLUP_GATE}
 T {2 pF to AVDD, not VSS, so the M7 gate
 follows AVDD up and M7 stays off while it ramps} 3090 -212 0 0 0.2 0.2 {}
+T {Power-up hold} 3580 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -400 0 0 {name=MC l=0.6u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -430 0 1 {name=l59 lab=OUT}
+C {lab_pin.sym} 3580 -400 0 0 {name=l60 lab=HOLD}
+C {lab_pin.sym} 3620 -370 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 3620 -400 0 1 {name=l62 lab=VSS}
+T {takes the charge that CC brings onto OUT
+while X comes up, with its gate at only
+0.9 V of AVDD} 3710 -424 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -200 0 0 {name=MH l=1u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -230 0 1 {name=l63 lab=HOLD}
+C {lab_pin.sym} 3580 -200 0 0 {name=l64 lab=VB}
+C {lab_pin.sym} 3620 -170 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 3620 -200 0 1 {name=l66 lab=VSS}
+T {copy of M9, about 5 uA, drops HOLD within
+about 0.7 us of VB, before MX lets X go} 3710 -212 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=CH model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -30 0 1 {name=l67 lab=AVDD}
+C {lab_pin.sym} 3600 30 0 1 {name=l68 lab=HOLD}
+T {about 1 pF to AVDD, so HOLD follows AVDD
+up while VB is low} 3690 -12 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -400 0 0 {name=MK l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -430 0 1 {name=l69 lab=AVDD}
+C {lab_pin.sym} 4180 -400 0 0 {name=l70 lab=IBIAS}
+C {lab_pin.sym} 4220 -370 0 1 {name=l71 lab=RELEASE}
+C {lab_pin.sym} 4220 -400 0 1 {name=l72 lab=AVDD}
+T {about 0.5 uA from the bias mirror lifts
+RELEASE about 1.5 us after the bias starts} 4310 -424 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 -200 0 0 {name=CK model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 -230 0 1 {name=l73 lab=RELEASE}
+C {lab_pin.sym} 4200 -170 0 1 {name=l74 lab=VSS}
+T {about 0.5 pF to VSS, so RELEASE stays low
+and MX on until the bias starts} 4290 -212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 0 0 0 {name=MX l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 1 {name=l75 lab=AVDD}
+C {lab_pin.sym} 4180 0 0 0 {name=l76 lab=RELEASE}
+C {lab_pin.sym} 4220 30 0 1 {name=l77 lab=X}
+C {lab_pin.sym} 4220 0 0 1 {name=l78 lab=AVDD}
+T {outdrives the first stage's pull-down, so
+X sits high and M6 holds OUT until RELEASE
+is up, and X never climbs through CC later} 4310 -24 0 0 0.2 0.2 {}
