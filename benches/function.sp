@@ -32,7 +32,8 @@ CRST RST_N 0 50f
 XDUT AVDD DVDD 0 VREFIN CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 LOAD CLK RST_N VOUT runlad
 CL VOUT 0 10p
 
-.option method=gear reltol=1e-4
+* Give every node 1 Tohm to ground, because a load edge stopped with "timestep too small" at typical without it
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vout) v(vrefin) v(xdut.xanalog.vrefb)
 tran 10n 36.95u uic

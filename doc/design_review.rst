@@ -29,7 +29,7 @@ First review
      - With AVDD up and DVDD absent, the cross-coupled level shifters keep random states and VOUT can sit anywhere.
      - serious
      - The DVDD-present detector in the AVDD domain forces every leg to pull down below about 0.8 V, and presets each shifter's latch to the pull-down state. RST_N is held low through the DVDD ramp.
-     - Detector and preset are in ``spice/switch_array.spice`` and ``xschem/sw_leg.sch``. The whole-converter runs at -40 C with every latch woken high (``supply_avdd_first``, ``supply_dvdd_first``, ``supply_dvdd_dip``, ``supply_brownout``) hold VOUT to code 64's level while DVDD is missing and the loaded code afterwards. ``supply_avdd_ramp`` misses (240.9 LSB while AVDD ramps, an output buffer start-up) and is listed in signoff/pending.
+     - Detector and preset are in ``spice/switch_array.spice`` and ``xschem/sw_leg.sch``. The whole-converter runs at -40 C with every latch woken high (``supply_avdd_first``, ``supply_dvdd_first``, ``supply_dvdd_dip``, ``supply_brownout``) hold VOUT to code 64's level while DVDD is missing and the loaded code afterwards. ``supply_avdd_ramp`` reads 7.97 LSB at slow with the output buffer's start hold (design note outbuf_start_hold), where it read 94.9 LSB before.
    * - 4
      - At the fast corner the drivers, latches and pull-downs see 3.6 V across the gate, above the 3.3 V rating.
      - serious

@@ -1,6 +1,6 @@
 # Supply sequences
 
-Runlad has two supplies that may come up in either order. The DVDD-present detector sits in the AVDD domain and, while DVDD is below about 0.8 V, it pulls every leg down and forces every level-shifter latch to its low state. VLAD then sits at 0 V and VOUT at its floor, whatever state the latches woke in. RST_N must be held low while DVDD ramps, so that the decoder drives code 64 by the time the detector lets the legs follow it. The bias cell's start-up branch restarts the beta multiplier when AVDD returns after a brown-out.
+Runlad has two supplies that may come up in either order. The DVDD-present detector sits in the AVDD domain and, while DVDD is below about 0.8 V, it pulls every leg down and forces every level-shifter latch to its low state. VLAD then sits at 0 V and VOUT at its floor, whatever state the latches woke in. RST_N must be held low while DVDD ramps, so that the decoder drives code 64 by the time the detector lets the legs follow it. The bias cell's start-up branch restarts the beta multiplier when AVDD returns after a brown-out. Until the bias has started, the output buffer holds its gain node X high and its output low, so VOUT stays at its floor while AVDD ramps (design note "Output buffer: CC lifts VOUT when the first stage wakes").
 
 ## Benches
 
@@ -28,37 +28,35 @@ The 1 ms ramp takes about 3 CPU minutes and has no row, so sign-off does not run
 
 ## Results
 
-All figures come from `signoff sim` runs on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout. The four rows of `supply_avdd_first` were run again at the slow and fast corners after the output buffer's pull-up gate was filtered and after the switch legs with mirrored drivers were merged. The other rows are from the earlier runs and were not repeated.
+All figures come from `signoff sim` runs on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout. The slow column was run again, one bench at a time, after the output buffer's start hold was added (run folders `build/signoff/hold_*`). The fast figures of the dip rows are from earlier runs and were not repeated. The fast runs of `supply_avdd_first` had the mirrored leg driver that was later set aside, so they are left out.
 
 | Row | Figure | Limit | slow | fast |
 |---|---|---|---|---|
-| `supply_avdd_ramp` | `supply_avdd_first.avdd_ramp_vout_lsb` | at most 64.5 LSB | 675.9 LSB, missed | 697.9 LSB, missed |
-| `supply_dvdd_absent` | `supply_avdd_first.absent_vout_lsb` | at most 64.5 LSB | 515.8 LSB, missed | 514.9 LSB, missed |
-| `supply_dvdd_ramp` | `supply_avdd_first.dvdd_ramp_vout_lsb` | at most 64.5 LSB | 64.24 LSB | 64.48 LSB |
-| `supply_avdd_first_code` | `supply_avdd_first.error_lsb` | at most 1.5 LSB | 0.042 LSB | 0.023 LSB |
-| `supply_dvdd_first_code` | `supply_dvdd_first.error_lsb` | at most 1.5 LSB | 0.043 LSB | not run |
-| `supply_dip_floor` | `supply_dvdd_dip.dip_vout_lsb` | at most 64.5 LSB | 3.48 LSB | 4.72 LSB |
-| `supply_dip_code` | `supply_dvdd_dip.after_error_lsb` | at most 1.5 LSB | 0.056 LSB | 0.059 LSB |
-| `supply_brownout_restart` | `supply_brownout.restart_us` | at most 5 us | 0.28 us | not run |
-| `supply_brownout_code` | `supply_brownout.after_error_lsb` | at most 1.5 LSB | 0.056 LSB | not run |
+| `supply_avdd_ramp` | `supply_avdd_first.avdd_ramp_vout_lsb` | at most 64.5 LSB | 7.97 LSB | not run again |
+| `supply_dvdd_absent` | `supply_avdd_first.absent_vout_lsb` | at most 64.5 LSB | 0.615 LSB | not run again |
+| `supply_dvdd_ramp` | `supply_avdd_first.dvdd_ramp_vout_lsb` | at most 64.5 LSB | 64.24 LSB | not run again |
+| `supply_avdd_first_code` | `supply_avdd_first.error_lsb` | at most 1.5 LSB | 0.042 LSB | not run again |
+| `supply_dvdd_first_code` | `supply_dvdd_first.error_lsb` | at most 1.5 LSB | 0.042 LSB | not run |
+| `supply_dip_floor` | `supply_dvdd_dip.dip_vout_lsb` | at most 64.5 LSB | 3.52 LSB | 4.72 LSB |
+| `supply_dip_code` | `supply_dvdd_dip.after_error_lsb` | at most 1.5 LSB | 0.058 LSB | 0.059 LSB |
+| `supply_brownout_restart` | `supply_brownout.restart_us` | at most 5 us | 0.13 us | not run |
+| `supply_brownout_code` | `supply_brownout.after_error_lsb` | at most 1.5 LSB | 0.058 LSB | not run |
 
 Half an LSB above code 64 leaves room for the output buffer's offset and settling, while a latch left high adds at least one LSB. The 1.5 LSB on the code is the limit of the function row.
 
-The decoder keeps its code through the 1 us dip to 0.5 V at both corners (VOUT returns to 299.94 LSB at slow and 300.06 LSB at fast). During the brown-out the bias current falls to 30% of its settled value. With the latches held high, VLAD reaches 68.4 LSB at about 0.9 V of AVDD, before the detector can pull the legs down, while VREFB is only 0.28 V and VOUT stays below 30 mV. Without a row, the DVDD-first bench prints 244.4 LSB of VOUT and 67.5 LSB of VLAD while AVDD ramps.
+The decoder keeps its code through the 1 us dip to 0.5 V at both corners (VOUT returns to 299.94 LSB at slow and 300.06 LSB at fast). During the brown-out the bias current falls to 30% of its settled value. With the latches held high, VLAD reaches 69.7 LSB at 3.0 us, at 0.9 V of AVDD, before the detector can pull the legs down. The output buffer has no bias yet and holds VOUT below 8 LSB. Without a row, the DVDD-first bench prints 203.4 LSB of VOUT and 74.9 LSB of VLAD while AVDD ramps. That peak comes when the buffer first regulates at code 64, after its start hold has let go while VREFB still overshoots.
 
 ### 1 ms ramp
 
-Run by `make supply-ramp` (`signoff sim signoff/runlad.toml supply_ramp --corner slow`), schematic, 3.1 CPU minutes.
+Run by `make supply-ramp` (`signoff sim signoff/runlad.toml supply_ramp --corner slow`), schematic, with the output buffer's start hold (run `build/signoff/hold_ramp_slow`), about 3 CPU minutes.
 
 | Figure | slow |
 |---|---|
-| highest VOUT through the ramp (`ramp_vout_lsb`) | 220.4 LSB |
+| highest VOUT through the ramp (`ramp_vout_lsb`) | 64.2 LSB |
 | highest VLAD through the ramp (`ramp_vlad_lsb`) | 64.0 LSB |
 | start-up after the ramp (`startup_us`) | 0 us, started 763 us into the ramp |
-| VOUT against code 64 (`error_lsb`) | 0.043 LSB |
+| VOUT against code 64 (`error_lsb`) | 0.042 LSB |
 
 ## Open failures
 
-The output buffer no longer jumps while AVDD ramps. Its pull-up source now turns on about a microsecond after the bias starts, once the first stage can hold the output (design note "Output buffer: VOUT jumps while AVDD ramps"). In the row's deck at the slow corner, VOUT stays at or below 0.045 V through the bias start, where it reached 0.774 V without the filter.
-
-The rows `supply_avdd_ramp` and `supply_dvdd_absent` are missed all the same, because VLAD now follows VREFB while the preset holds the latches high, up to 11 us, and VOUT follows VLAD. This came with the switch legs' mirrored drivers and is described in the design note "Switch legs follow woken latches while AVDD ramps". Until it is mended, both rows are missed.
+Every row of the four supply-sequence benches is met at the slow corner. The fast column of `supply_avdd_first` has not been run since the start hold was added.

@@ -37,7 +37,7 @@ The first table comes from the row's own deck, as `signoff sim` wrote it for the
 | highest VOUT from 4.2 to 5 us (bias start) | 0.774 V at 4.6 us | 0.045 V at 4.4 us |
 | highest VOUT above VLAD | 0.269 V at 4.5 us | none |
 
-The buffer's own jump is gone. The row `supply_avdd_ramp` is still missed (`signoff sim signoff/runlad.toml supply_avdd_first --corner slow`, schematic, 675.9 LSB), but now for a different reason. Since the switch legs with mirrored up and down drivers were merged, VLAD follows VREFB while the bench's preset holds every latch high (up to 11 us), and reaches 1.49 V at 7.6 us. VOUT follows VLAD as a buffer must. When the preset lets go, VLAD falls to 0 V within 0.2 us. The same cause makes `supply_dvdd_absent` read 515.8 LSB. The design note "Switch legs follow woken latches while AVDD ramps" describes it.
+The buffer's own jump is gone. The row `supply_avdd_ramp` is still missed (`signoff sim signoff/runlad.toml supply_avdd_first --corner slow`, schematic, 675.9 LSB), but now for a different reason. Since the switch legs with mirrored up and down drivers were merged, VLAD follows VREFB while the bench's preset holds every latch high (up to 11 us), and reaches 1.49 V at 7.6 us. VOUT follows VLAD as a buffer must. When the preset lets go, VLAD falls to 0 V within 0.2 us. The same cause makes `supply_dvdd_absent` read 515.8 LSB. The design note "Switch legs follow woken latches while AVDD ramps" describes it. With the first build's leg driver kept, the row read 94.9 LSB, and the rest of the jump is traced and mended in the design note "Output buffer: CC lifts VOUT when the first stage wakes".
 
 The buffer and bias rows were run again with the filter, with `signoff sim signoff/runlad.toml BENCH --corner C` on the schematic. A dash marks a corner that was not run.
 
