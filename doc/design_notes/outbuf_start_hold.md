@@ -42,7 +42,7 @@ Lighter fixes were tried in scratch copies of the row's deck at slow (schematic 
 | OUT clamp alone, MH 0.8 um by 1 um | 0.127 V (54.0 LSB) at 5.07 us | the same, with 10 LSB of margin only |
 | pull-up on X (MK, CK, MX) alone | 0.214 V (91.4 LSB) at 3.26 us | X rises through CC at 0.9 V of AVDD, before M6 can conduct |
 
-The planted fault `outbuf_unbiased` still applies to the schematic, and MK stays on IBIAS in it.
+The planted fault `outbuf_unbiased` still applies to the schematic, and MK stays on IBIAS in it. With the fault, VB never comes up, so HOLD has no DC path at all. In a scratch copy of the stability run at tt with the faulted netlist (`/work/runs/avddramp/fault`), the operating point came out as NaN and ngspice stopped, so `pm_outbuf` has no value, as the fault requires. Before the hold the fault's recorded outcome at tt was a loop gain without a crossover. The fault step of `signoff run` itself was not run.
 
 ## Results
 
@@ -72,5 +72,7 @@ All figures come from `signoff sim signoff/runlad.toml BENCH --corner C` on the 
 The function bench stopped at tt with the hold on a timestep failure, so its runs after the fix carry the node shunt of the design note "Function bench: timestep too small at a load edge". Its slow and fast figures before the fix come from scratch copies of those runs with the old buffer and the old bench (`/work/runs/avddramp/fbase_slow` and `fbase_fast`).
 
 The output buffer's phase margin drops by 0.01 degree at every corner, probably from the drain of MC on OUT, and its loop gain is unchanged (94.8 dB at code 64 at slow in both runs). The reference buffer's margins are the same to the last digit. The start-up row moves by 2 ns, probably because the gate of MK adds to IBIAS.
+
+The glitch row, a stretch row that was missed before and is missed after, reads 411.65 pV s at tt (run `build/signoff/hold_glitch_tt`) against 411.64 pV s in a scratch copy of that run with the old buffer (`/work/runs/avddramp/gbase`).
 
 Figures without a row moved as follows. On the 1 ms ramp (`supply_ramp`, slow) VOUT now stays at or below 64.2 LSB through the ramp (run `build/signoff/hold_ramp_slow`). A scratch copy of that run with the buffer as it was before (`/work/runs/avddramp/rbase`) reached 150.3 LSB at 276 us. In the DVDD-first bench (`supply_dvdd_first`, slow) VOUT still reaches 203.4 LSB while AVDD ramps, against 200.5 LSB before. There the hold lets go at about 31 us while VLAD is already at 0.11 V and VREFB still overshoots. The loop drives X to 0 V, OUT dips to -0.21 V through CC, and when M7 has brought OUT back up to VLAD, X climbs from 0 V to M6's level through CC again. This is the same mechanism as the row's failure, started from the loop's own slew rather than from the bias, and this fix does not reach it.
