@@ -54,7 +54,7 @@ First review
      - Capacitance-only extraction hides wire resistance in the legs and rails.
      - serious
      - Layout rules on leg and rail resistance, printed by the layout script.
-     - The ``wiring`` command bench of signoff/runlad_core.toml holds each leg's, the bridge's and the rails' drawn resistance (thermometer legs 1.09 to 1.43 ohm, bridge 1.00 ohm, rails 31 and 25 uV at 0.2 mA, from ``make layout``). The planted fault ``core_narrow_strap`` fails ``leg_wiring``. The linearity run with these resistances added is not run yet (``layout_wiring_estimate``).
+     - The ``wiring`` command bench of signoff/runlad_core.toml holds each leg's, the bridge's and the rails' drawn resistance (thermometer legs 1.10 to 1.43 ohm, bridge 1.00 ohm, rails 40 and 43 uV at 0.2 mA, from ``signoff run signoff/runlad_core.toml``). The planted fault ``core_narrow_strap`` fails ``leg_wiring``. One linearity run with these resistances added to the schematic ladder, outside sign-off, moved DNL and INL by about 0.001 LSB at tt and slow (doc/core_layout.md, "Linearity with the wiring added").
    * - 9
      - The output buffer's bottom end at fast and 125 C, where its output device reaches triode and its input pair leaves saturation.
      - serious
