@@ -18,28 +18,6 @@ foreach cell {sw_leg leg_switch_8 leg_switch_4} {
     gds read $path
 }
 
-# Paint one layer
-proc rect {layer x1 y1 x2 y2} {
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "empty $layer rectangle $x1 $y1 $x2 $y2"
-    }
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-# Paint a stack of metals over one rectangle with the vias between them
-proc stack {layers x1 y1 x2 y2} {
-    set previous ""
-    foreach layer $layers {
-        rect $layer $x1 $y1 $x2 $y2
-        if {$previous ne ""} {
-            set via [dict get {metal1 via1 metal2 via2 metal3 via3 metal4 via4} $previous]
-            rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        }
-        set previous $layer
-    }
-}
-
 # Set the footprint and the straps that the core's leg row expects
 set cell_width 24.2
 set cell_height 100.0

@@ -54,11 +54,6 @@ set ties {}
 
 # Round to the 5 nm grid
 
-# Point the box at a rectangle given in um
-proc at {x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-}
-
 # Paint one layer and record the shape
 proc rect {layer x1 y1 x2 y2} {
     global shapes
@@ -175,16 +170,6 @@ proc tie {x1 y1 x2 y2} {
 }
 
 # Put a port label on a drawn shape
-set port_index 0
-proc port_label {name layer x1 y1 x2 y2} {
-    global port_index
-    at $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make [incr port_index]
-    select clear
-}
-
 proc column_x {index} {
     global column
     return [expr {$column * ($index + 1.5)}]

@@ -10,26 +10,7 @@ snap internal
 units microns
 load sw_leg
 
-# Paint one layer
-proc rect {layer x1 y1 x2 y2} {
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "empty $layer rectangle $x1 $y1 $x2 $y2"
-    }
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
 # Put a port label on a drawn shape
-set port_index 0
-proc port_label {name layer x1 y1 x2 y2} {
-    global port_index
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    select area label
-    port make [incr port_index]
-    select clear
-}
-
 # Set the column width and the strap heights of the leg cells
 set column_width 12.3
 set straps {DVDD {2.0 4.0} DVOK {5.0 6.0} VSS {8.0 20.0} AVDD {86.0 90.0}}

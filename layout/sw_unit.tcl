@@ -5,30 +5,7 @@ if {[catch {
 source [file join [file dirname [info script]] setup.tcl]
 puts "sw_unit: drawing into $out"
 
-proc at {x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-}
-
-# Paint one layer
-proc rect {layer x1 y1 x2 y2} {
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "empty $layer rectangle $x1 $y1 $x2 $y2"
-    }
-    at $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # Put a port label on a drawn shape
-set port_index 0
-proc port_label {name layer x1 y1 x2 y2} {
-    global port_index
-    at $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make [incr port_index]
-    select clear
-}
-
 # Place a device centred on a point
 proc device {kind name x y args} {
     at $x $y $x $y
@@ -54,19 +31,6 @@ set unit_pitch 8.0
 device sg13_hv_nmos MDN $down_x 0 w 6 l 0.6 nf 1 botc 0 viagate 0
 device sg13_hv_nmos MUN $up_x 0 w 5.5 l 0.6 nf 2 botc 0 viagate 0
 device sg13_hv_pmos MUP $pmos_x 0 w 1.25 l 0.5 nf 1 guard 1
-
-# Paint a stack of metals over one rectangle with the vias between them
-proc stack {layers x1 y1 x2 y2} {
-    set previous ""
-    foreach layer $layers {
-        rect $layer $x1 $y1 $x2 $y2
-        if {$previous ne ""} {
-            set via [dict get {metal1 via1 metal2 via2 metal3 via3 metal4 via4} $previous]
-            rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        }
-        set previous $layer
-    }
-}
 
 # Tie the substrate beside the pull-down and join it to the pull-down's source
 set half_pitch [expr {$unit_pitch / 2.0}]
