@@ -39,38 +39,40 @@ The converter is a segmented R-2R ladder: the three MSBs drive seven equal therm
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/runlad.toml` of one `.ci/run` on a clean clone of commit 397fcc3 (25 December 2026; spec step 1225 s; its table is build/signoff/runlad/spec/table.md, which is not committed), on the schematic netlists of the leaf cells and the mapped decoder. None comes from a layout: the core's legs are not drawn yet. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C).
+Every figure below comes from one `make signoff` in the project (both configurations side by side, not a clean clone) on commit 48502e4, 25 December 2026. The ladder, the switch array and the VREFB capacitor are simulated from the drawn core `runlad_core`, extracted with C-only parasitics; the bias, both buffers and the mapped decoder come from their schematic netlists, and the switch-leg rows from the switch array's schematic. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). Its table is build/signoff/runlad/spec/table.md, which is not committed.
 
 | Row | Limit | Least | Worst | Where |
 |---|---|---|---|---|
 | Whole converter, written codes | at most 1.5 LSB | 0.025 LSB | 0.055 LSB | slow |
 | DNL, codes 16 to 511, from the 56 segment weights | at most 0.5 LSB | 0.0046 LSB | 0.032 LSB | fast |
-| DNL, 20 mismatch samples at each corner | at most 0.5 LSB | 0.041 LSB | 0.213 LSB | fast, sample 19 |
+| DNL, 20 mismatch samples at each corner | at most 0.5 LSB | 0.044 LSB | 0.183 LSB | fast, sample 14 |
 | INL, endpoint fit, from the segment weights | at most 1 LSB | 0.016 LSB | 0.060 LSB | fast |
-| INL, 20 mismatch samples at each corner | at most 1 LSB | 0.050 LSB | 0.247 LSB | fast, sample 15 |
+| INL, 20 mismatch samples at each corner | at most 1 LSB | 0.049 LSB | 0.178 LSB | slow, sample 11 |
 | DNL of the full 512-code sweep | at most 0.5 LSB | 0.0023 LSB | 0.023 LSB | fast |
 | INL of the full 512-code sweep | at most 1 LSB | 0.013 LSB | 0.053 LSB | fast |
 | Sweep against segment weights, DNL(k) and INL(k) apart | 0.05 and 0.1 LSB | | 0.016 LSB | fast |
-| Output buffer offset, 30 samples at tt | within 5 mV | -1.40 mV | 2.24 mV | tt, sample 24 |
-| Settling, 64 to 511 into 10 pF | at most 2 us | 0.37 us | 0.60 us | slow |
-| Reference buffer phase margin, 25 pF on VREFB | at least 55 deg | 74.2 deg | 67.2 deg | fast |
+| Output buffer offset, 30 samples at tt | within 5 mV | -1.84 mV | 0.94 mV | tt, sample 12 |
+| Settling, 64 to 511 into 10 pF | at most 2 us | 0.38 us | 0.60 us | slow |
+| Reference buffer phase margin, 25 pF on VREFB | at least 55 deg | 73.9 deg | 66.0 deg | fast |
 | Output buffer phase margin | at least 55 deg | 73.6 deg | 70.2 deg | fast |
-| Start-up after a 10 us ramp | at most 5 us | 0.030 us | 0.038 us | slow |
+| Start-up after a 10 us ramp | at most 5 us | 0.03 us | 0.04 us | slow |
 | Supply current, worst code | at most 0.8 mA | 0.532 mA | | tt only |
-| Midscale glitch impulse (stretch) | at most 5 pV s | 391.4 pV s | 445.6 pV s | fast, missed |
-| Switch on-resistance, pull-up and pull-down | at most 100 ohm | 36.6 and 39.1 ohm | | tt only |
-| Pull-up against pull-down | at most 10 ohm | 2.5 ohm | 7.7 ohm | fast |
-| Dead time | 0 to 1 ns | 0.32 ns | 0.63 ns | slow |
-| Leg-to-leg skew, same direction | at most 0.2 ns | 0.242 ns | 0.325 ns | slow, missed |
-| Rising against falling legs | at most 0.2 ns | 0.88 ns | 1.45 ns | fast, missed |
-| Device voltage above AVDD | at most 50 mV | 37 mV | 45 mV | slow |
-| VLAD while DVDD ramps, latches woken high | at most 64.5 LSB | 64.05 LSB | 64.07 LSB | tt |
-| VOUT while AVDD ramps, latches held high | at most 64.5 LSB | | 94.9 LSB | slow, missed |
-| VOUT with AVDD up and DVDD absent | at most 64.5 LSB | | 1.8 LSB | slow |
-| VOUT during a 1 us DVDD dip to 0.5 V | at most 64.5 LSB | 3.5 LSB | 4.7 LSB | fast |
+| Midscale glitch impulse (stretch) | at most 5 pV s | 577.4 pV s | 686.7 pV s | fast, missed |
+| Switch on-resistance, pull-up and pull-down (schematic) | at most 100 ohm | 36.6 and 39.1 ohm | | tt only |
+| Pull-up against pull-down (schematic) | at most 10 ohm | 2.5 ohm | 7.7 ohm | fast |
+| Dead time (schematic) | 0 to 1 ns | 0.32 ns | 0.63 ns | slow |
+| Leg-to-leg skew, same direction (schematic) | at most 0.2 ns | 0.242 ns | 0.325 ns | slow, missed |
+| Rising against falling legs (schematic) | at most 0.2 ns | 0.88 ns | 1.45 ns | fast, missed |
+| Device voltage above AVDD (schematic) | at most 50 mV | 37 mV | 43 mV | fast |
+| VLAD while DVDD ramps, latches woken high | at most 64.5 LSB | 64.05 LSB | 64.08 LSB | fast |
+| VOUT while AVDD ramps, latches held high | at most 64.5 LSB | | 8.0 LSB | slow |
+| VOUT with AVDD up and DVDD absent | at most 64.5 LSB | | 0.6 LSB | slow |
+| VOUT during a 1 us DVDD dip to 0.5 V | at most 64.5 LSB | 3.6 LSB | 4.8 LSB | fast |
 | Restart after a 10 us AVDD brown-out to 1.0 V | at most 5 us | | 0.13 us | slow |
 
-The glitch row is a stretch row and is not met. The two skew rows and the AVDD-ramp row are missed and listed in `signoff/pending` with their reasons. The rows of the full sweep, its agreement with the segment weights and the VREFB current's peak are the project's own, in `signoff/runlad.toml`. The model, the logic bench and the decoder's flow are not built yet, so their rows are not measured. They stand in `signoff/pending` with every other open item.
+The drawn core itself passes its own configuration, `signoff/runlad_core.toml`, in the same run: DRC clean and LVS matched on the core and each of its cells, the eleven wiring rows met, DNL on the extracted core 0.032 LSB at worst (fast), the planted narrow strap caught, and the verdict SIGNOFF PASS. The core measures 450 um by 540.9 um (243,390 um2, doc/core_layout.md).
+
+The glitch row is a stretch row and is not met; the extracted core's wiring capacitance raised it from 391 to 446 pV s on the schematic to 577 to 687 pV s. The two skew rows are missed and listed in `signoff/pending` with their reasons and the attempts of design note sw_leg_opposite_skew. The rows of the full sweep, its agreement with the segment weights, the VREFB current's peak, the switch leg and the supply sequences are the project's own, in `signoff/runlad.toml`. The model, the logic bench and the decoder's flow are not built yet, so their rows are not measured. They stand in `signoff/pending` with every other open item.
 
 ## Building and checking
 
@@ -81,21 +83,31 @@ You need the machine's EDA tools (ngspice, xschem, Yosys, the IHP SG13G2 PDK und
 | `make` | netlists the schematics, maps the decoder and runs the whole converter at typical (`signoff sim signoff/runlad.toml function --corner tt`) |
 | `make check` | runs the measurement's own tests (`tests/meas.test`, tcltest) and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, then prints `signoff/pending` and its own time. On a clean clone of commit 22adf04 (25 December 2026, 8 cores) it took 1005 s, of which the sign-off's spec step took 923 s and its planted faults 76 s. A clean-clone run of commit 397fcc3, which adds the supply sequences, two planted faults and the drawn core's configuration, took 1225 s in its spec step, but its faults step had not ended 30 minutes after the start (the planted copy without the output buffer's bias held its stability run at slow in a failing operating point), so its CI time is not known. The runs of each bench in the run of 22adf04, each on one thread, took (wall time of each run folder, summed; eight runs share the cores, so a run takes longer than it would alone):
+`.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, which runs the two sign-off configurations side by side, then prints `signoff/pending` and its own time. The clean-clone CI time is given under "CI time" below. In the `make signoff` of commit 48502e4 (8 cores, nothing else running), `signoff/runlad.toml` took 23.0 minutes: 1096 s in its spec step and 284 s in its planted faults, while `signoff/runlad_core.toml` ran beside it in about 6 minutes. The runs of each bench of `signoff/runlad.toml` in that run, each on one thread, took (wall time of each run folder, summed; eight runs share the cores, so a run takes longer than it would alone):
 
 | Bench | Runs | Summed | Longest run |
 |---|---|---|---|
-| linearity (segment weights, nominal and 20 mismatch samples a corner) | 63 | 29.4 min | 1.1 min |
-| function | 3 | 14.8 min | 5.1 min |
-| linearity_sweep (all 512 codes and the weights, nominal) | 3 | 12.2 min | 7.2 min, slow |
-| supply | 1 | 8.5 min | 8.5 min |
-| glitch | 3 | 6.8 min | 2.3 min |
-| settling | 3 | 6.3 min | 2.1 min |
-| stability | 3 | 4.8 min | 2.2 min |
-| startup | 3 | 3.1 min | 1.1 min |
-| offset | 30 | 1.9 min | 0.1 min |
-| switch_leg | 3 | 1.6 min | 0.8 min |
-| wake | 3 | 0.7 min | 0.3 min |
+| linearity (segment weights, nominal and 20 mismatch samples a corner) | 63 | 34.3 min | 0.9 min |
+| function | 3 | 19.0 min | 6.5 min |
+| supply | 1 | 11.4 min | 11.4 min |
+| linearity_sweep (all 512 codes and the weights, nominal) | 3 | 10.4 min | 4.4 min |
+| glitch | 3 | 8.9 min | 3.1 min |
+| stability | 3 | 8.1 min | 2.7 min |
+| settling | 3 | 7.8 min | 2.7 min |
+| supply_dvdd_dip | 2 | 7.2 min | 3.6 min |
+| offset | 30 | 5.4 min | 0.2 min |
+| startup | 3 | 4.0 min | 1.4 min |
+| supply_brownout | 1 | 3.8 min | 3.8 min |
+| supply_avdd_first | 1 | 3.0 min | 3.0 min |
+| supply_dvdd_first | 1 | 2.1 min | 2.1 min |
+| switch_leg | 3 | 2.0 min | 0.7 min |
+| wake | 3 | 1.1 min | 0.4 min |
+
+The simulations run on KLU with 1 Tohm from every node to ground, because the extracted core's coupling capacitance made SPARSE's DC sweeps about five times slower (design note extracted_core_solver).
+
+### CI time
+
+Not measured yet on this commit.
 
 To work on one bench at one corner, run for example `signoff sim signoff/runlad.toml settling --corner tt`.
 

@@ -47,3 +47,13 @@ The next attempt is the mirrored driver with DVOK in both halves and presets for
 ## Glitch after the change
 
 With the 25 pF VREFB capacitor and the recompensated reference buffer on the first build's leg, the midscale glitch read 396.2 pV s at tt (glitch bench, schematic, before the unit switches). With the mirrored driver it read 262.6 pV s at tt, VREFB peaking at 14.4 LSB with a 382 pV s lobe, against 127 LSB and 1222 pV s before the capacitor. What is left is the VREFB lobe (the legs' charge and the 39 uA midscale load step against the buffer's output impedance at tens of MHz), the ladder's own RC between the bit legs and the thermometer leg, and the leg timing, which with the kept driver is still about 1 ns between rising and falling legs. The 5 pV s stretch row would need legs within about 20 ps, each bit advanced by its ladder delay, and a few ohms of reference impedance up to 50 MHz.
+
+The glitch row now runs on the extracted core (`make signoff` on commit 48502e4, kept driver, C-only parasitics). The wiring capacitance of the leg row delays the legs by 5.7 to 6.4 ns after the clock, against 3.5 ns on the schematic, and lengthens the time that the legs spend between their rails.
+
+| Corner | Impulse, schematic (pV s) | Impulse, extracted (pV s) | VREFB peak, extracted (LSB) | Larger VREFB lobe, extracted (pV s) |
+|---|---|---|---|---|
+| tt | 411.6 | 622.2 | 13.6 | 421.1 |
+| slow | 391.4 | 577.4 | 12.9 | 393.9 |
+| fast | 445.6 | 686.7 | 19.1 | 451.2 |
+
+The schematic figures at slow and fast are from the clean-clone CI run of commit 397fcc3, and the one at tt from `signoff sim` on commit 0d0b88e. The VREFB lobe is most of the impulse at every corner, so the reference impedance at tens of MHz stays the first thing to cut, ahead of the leg timing.
