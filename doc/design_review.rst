@@ -29,7 +29,7 @@ First review
      - With AVDD up and DVDD absent, the cross-coupled level shifters keep random states and VOUT can sit anywhere.
      - serious
      - The DVDD-present detector in the AVDD domain forces every leg to pull down below about 0.8 V, and presets each shifter's latch to the pull-down state. RST_N is held low through the DVDD ramp.
-     - Detector and preset are in ``spice/switch_array.spice`` and ``xschem/sw_leg.sch``. The whole-converter runs at -40 C with every latch woken high (``supply_avdd_first``, ``supply_dvdd_first``, ``supply_dvdd_dip``, ``supply_brownout``) hold VOUT to code 64's level while DVDD is missing and the loaded code afterwards. ``supply_avdd_ramp`` reads 7.97 LSB at slow with the output buffer's start hold (design note outbuf_start_hold), where it read 94.9 LSB before.
+     - Detector and preset are in ``spice/dvdd_detect.spice`` and ``xschem/sw_leg.sch``. The whole-converter runs at -40 C with every latch woken high (``supply_avdd_first``, ``supply_dvdd_first``, ``supply_dvdd_dip``, ``supply_brownout``) hold VOUT to code 64's level while DVDD is missing and the loaded code afterwards. ``supply_avdd_ramp`` reads 7.97 LSB at slow with the output buffer's start hold (design note outbuf_start_hold), where it read 94.9 LSB before.
    * - 4
      - At the fast corner the drivers, latches and pull-downs see 3.6 V across the gate, above the 3.3 V rating.
      - serious
@@ -69,7 +69,7 @@ First review
      - The drawn core has no locked limits of its own for its kind analog configuration.
      - serious
      - A limits file for the core, locked before layout.
-     - The locked ``runlad_core.limits.toml`` is copied into ``signoff/``. signoff/runlad_core.toml, of kind analog, includes it, and the lock check compares it. Its dnl row waits for the drawn legs (``runlad_core:spec:dnl`` in signoff/pending).
+     - The locked ``runlad_core.limits.toml`` is copied into ``signoff/``. signoff/runlad_core.toml, of kind analog, includes it, and the lock check compares it. Its dnl row runs on the extracted core and is met at every corner (0.032 LSB at worst, fast), and the configuration ends in SIGNOFF PASS.
    * - 12
      - The model takes an offset per corner, but only typical measured one.
      - moderate
@@ -79,7 +79,7 @@ First review
      - A glitch figure that counts only area outside the band between levels reads a 44 pV s glitch as 3.4 pV s.
      - moderate
      - The larger lobe of VOUT minus a reference buffer's clean 1 LSB step.
-     - ``glitch-44`` in ``tests/meas.test`` reads a synthetic filtered 44 pV s glitch as 44 within 5. The ``glitch`` stretch row runs in CI on the schematic ladder.
+     - ``glitch-44`` in ``tests/meas.test`` reads a synthetic filtered 44 pV s glitch as 44 within 5. The ``glitch`` stretch row runs in CI on the extracted core.
    * - 14
      - Pull-up and pull-down on-resistances that differ make each leg's resistance depend on its state.
      - moderate
