@@ -107,7 +107,7 @@ The simulations run on KLU with 1 Tohm from every node to ground, because the ex
 
 ### CI time
 
-Not measured yet on this commit.
+`.ci/run` on a clean clone of commit 42f1aed, with the shared folder beside it and an empty HOME, took 1502 s on 8 cores and ended with rc 0. In it, `signoff/runlad.toml` ended SIGNOFF OPEN (spec 33 of 41 in 1188 s, every miss in `signoff/pending`; faults 4 of 4 caught in 296 s), and `signoff/runlad_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, its 13 rows and its planted fault). Its figures equal those of the table above.
 
 To work on one bench at one corner, run for example `signoff sim signoff/runlad.toml settling --corner tt`.
 
