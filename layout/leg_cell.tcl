@@ -92,22 +92,17 @@ proc leg_cell {name switch} {
     rect metal1 $x1 [expr {$vss_y2 - 5.0}] $x2 [expr {$column_y - 60.0 + 0.2}]
     stack {metal1 metal2 metal3 metal4 metal5} $x1 [expr {$vss_y2 - 4.5}] $x2 [expr {$vss_y2 - 0.5}]
 
-    # Label the ports
-    set index 0
-    foreach {net layer rectangle} [list \
-            IN metal2 $in_pin \
-            DVOK metal5 [list 0 5.0 $cell_width 6.0] \
-            LEG metal2 $leg_pin \
-            VREFB metal5 [list 0 24.0 $cell_width 36.0] \
-            AVDD metal5 [list 0 86.0 $cell_width 90.0] \
-            DVDD metal5 [list 0 2.0 $cell_width 4.0] \
-            VSS metal5 [list 0 8.0 $cell_width 20.0]] {
-        lassign $rectangle x1 y1 x2 y2
-        box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-        label $net c $layer
-        select area label
-        port make [incr index]
-        select clear
+    # Label the ports in the subcircuit's order, numbered from one in each cell
+    set ::port_index 0
+    foreach net {IN DVOK LEG VREFB AVDD DVDD VSS} {
+        switch $net {
+            IN {port_label IN metal2 {*}$in_pin}
+            LEG {port_label LEG metal2 {*}$leg_pin}
+            default {
+                lassign [dict get $straps $net] y1 y2
+                port_label $net metal5 0 $y1 $cell_width $y2
+            }
+        }
     }
 
     # Write the GDS
