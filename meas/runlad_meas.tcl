@@ -401,6 +401,14 @@ proc ::meas::launch {rows edge stop} {
     if {$thermometer ne {}} {
         lappend groups $thermometer
     }
+
+    # Skew of the bit legs against the thermometer leg, which switches the other way
+    set skew {}
+    if {$thermometer ne {}} {
+        foreach delay $bits {
+            set skew [expr {max($skew eq {} ? 0.0 : $skew, abs($delay - $thermometer))}]
+        }
+    }
     if {[llength $bits] > 0} {
         set bit_mean [expr {[tcl::mathop::+ {*}$bits] / [llength $bits]}]
         lappend groups $bit_mean
@@ -410,7 +418,7 @@ proc ::meas::launch {rows edge stop} {
     if {[llength $groups] == 0} {
         error "no leg end crosses VREFB/2 after the CLK edge at $edge s, where the reference steps"
     }
-    return [dict create thermometer $thermometer bits $bit_mean \
+    return [dict create thermometer $thermometer bits $bit_mean skew $skew \
         delay [expr {[tcl::mathop::+ {*}$groups] / [llength $groups]}]]
 }
 
@@ -423,10 +431,24 @@ proc ::meas::glitch {rows window lsb} {
     set vrefb_peak 0.0
     set vrefb_area 0.0
     set delay_worst 0.0
+    set skew_worst {}
     set changes {}
-    foreach edge [clock_edges $rows [glitch_column clk]] {
+    set edges [clock_edges $rows [glitch_column clk]]
+    for {set index 0} {$index < [llength $edges]} {incr index} {
+        set edge [lindex $edges $index]
+
+        # Measure each change up to the next edge at most, so that a record with
+        # loads closer than the window does not merge two changes into none
         set start [expr {$edge - 0.1 * $window}]
+        if {$index > 0} {
+            set start [expr {max($start, [lindex $edges $index-1])}]
+        }
         set stop [expr {$edge + $window}]
+        if {$index + 1 < [llength $edges] && [lindex $edges $index+1] < $stop} {
+            set stop [lindex $edges $index+1]
+            puts [format "window after the CLK edge at %.4f us ends at the next edge, %.4f us later" \
+                [expr {$edge * 1e6}] [expr {($stop - $edge) * 1e6}]]
+        }
         set before_out [value_at $rows $start 1]
         set before_ref [value_at $rows $start 2]
         set after_out [value_at $rows $stop 1]
@@ -434,6 +456,7 @@ proc ::meas::glitch {rows window lsb} {
         set step_out [expr {$after_out - $before_out}]
         set step_ref [expr {$after_ref - $before_ref}]
         if {abs($step_ref) < 0.5 * $lsb} {
+            puts [format "no reference step at the CLK edge at %.4f us, not measured" [expr {$edge * 1e6}]]
             continue
         }
 
@@ -493,24 +516,31 @@ proc ::meas::glitch {rows window lsb} {
         set vrefb_peak [expr {max($vrefb_peak, $peak / $lsb)}]
         set vrefb_area [expr {max($vrefb_area, $area)}]
         set delay_worst [expr {max($delay_worst, [dict get $launch delay])}]
+        if {[dict get $launch skew] ne {}} {
+            set skew_worst [expr {max($skew_worst eq {} ? 0.0 : $skew_worst, [dict get $launch skew])}]
+        }
         lappend changes [dict create edge $edge up [expr {$step_ref > 0}] impulse [expr {$lobe * 1e12}] \
             thermometer [dict get $launch thermometer] bits [dict get $launch bits] delay [dict get $launch delay] \
+            skew [dict get $launch skew] \
             vrefb_peak [expr {$peak / $lsb}] vrefb_area [expr {$area * 1e12}]]
     }
     if {[llength $changes] == 0} {
         error "the reference does not step at any CLK edge"
     }
+    if {$skew_worst eq {}} {
+        error "no change switches LEG_T3 against a bit leg, so the rising against falling skew is unknown"
+    }
     return [dict create impulse_pvs [expr {$worst * 1e12}] edges [llength $changes] \
         vrefb_peak_lsb $vrefb_peak vrefb_area_pvs [expr {$vrefb_area * 1e12}] \
-        leg_delay_ns [expr {$delay_worst * 1e9}] changes $changes]
+        leg_delay_ns [expr {$delay_worst * 1e9}] skew_opposite_ns [expr {$skew_worst * 1e9}] changes $changes]
 }
 
 # Name a leg group's delay for the progress lines
-proc ::meas::leg_words {name delay} {
+proc ::meas::leg_words {name delay {form "%s after %.3f ns"}} {
     if {$delay eq {}} {
         return "$name still"
     }
-    return [format "%s after %.3f ns" $name [expr {$delay * 1e9}]]
+    return [format $form $name [expr {$delay * 1e9}]]
 }
 
 # Print figures as name = value
@@ -584,14 +614,15 @@ proc ::meas::main {arguments} {
             set lsb [expr {[dict get $options vref] / 512.0}]
             set figures [glitch [read_record $path [llength $::meas::glitch_columns]] [dict get $options window] $lsb]
             foreach change [dict get $figures changes] {
-                puts [format "%s at %.4f us: %s, %s, reference launched after %.3f ns; %.4g pV s, VREFB %.4g LSB and %.4g pV s" \
+                puts [format "%s at %.4f us: %s, %s, %s, reference launched after %.3f ns; %.4g pV s, VREFB %.4g LSB and %.4g pV s" \
                     [expr {[dict get $change up] ? "step up" : "step down"}] [expr {[dict get $change edge] * 1e6}] \
                     [leg_words LEG_T3 [dict get $change thermometer]] [leg_words "bit legs" [dict get $change bits]] \
+                    [leg_words "rising against falling" [dict get $change skew] "%s %.3f ns apart"] \
                     [expr {[dict get $change delay] * 1e9}] [dict get $change impulse] \
                     [dict get $change vrefb_peak] [dict get $change vrefb_area]]
             }
             puts "glitch measured at [dict get $figures edges] CLK edges"
-            report $figures {impulse_pvs vrefb_peak_lsb vrefb_area_pvs leg_delay_ns}
+            report $figures {impulse_pvs vrefb_peak_lsb vrefb_area_pvs leg_delay_ns skew_opposite_ns}
         }
         default {
             error $usage

@@ -445,17 +445,20 @@ test settling-garbled {a record with a missing column fails} -body {
 # The output takes gain times the reference step and adds lobes {time area_pvs}.
 # Options: -delay from each CLK edge to the legs' crossing (one value, or one for each edge),
 # -launch clock to launch the reference at the CLK edge instead, -kicks on VREFB {time area_pvs},
-# -offset of VREFB from VREFIN and -shift of VREFB's level from code 255 to 256, both in volts.
+# -offset of VREFB from VREFIN and -shift of VREFB's level from code 255 to 256, both in volts,
+# and -skew, the bit legs' crossing after LEG_T3's, split about the launch (one value, or one for each edge).
 proc glitch_record {edges lobes {stop 8e-6} {gain 1.0} {load_edges {}} args} {
     global lsb tau
-    set options [dict merge {-delay 0.0 -launch legs -kicks {} -offset 0.0 -shift 0.0} $args]
+    set options [dict merge {-delay 0.0 -launch legs -kicks {} -offset 0.0 -shift 0.0 -skew 0.0} $args]
     set delays [dict get $options -delay]
+    set skews [dict get $options -skew]
     set kick_tau 20e-9
     set rows {}
     for {set index 0} {$index * 1e-9 <= $stop} {incr index} {
         set t [expr {$index * 1e-9}]
         set step 0.0
         set code 0.0
+        set bit_code 0.0
         set ideal 255.0
         set sign 1
         for {set number 0} {$number < [llength $edges]} {incr number} {
@@ -468,7 +471,9 @@ proc glitch_record {edges lobes {stop 8e-6} {gain 1.0} {load_edges {}} args} {
             }
 
             # Ramp the legs and the ideal step over 2 ns about their crossing
-            set code [expr {$code + $sign * min(1.0, max(0.0, ($t - $switch + 1e-9) / 2e-9))}]
+            set skew [lindex $skews [expr {min($number, [llength $skews] - 1)}]]
+            set code [expr {$code + $sign * min(1.0, max(0.0, ($t - $switch + 0.5 * $skew + 1e-9) / 2e-9))}]
+            set bit_code [expr {$bit_code + $sign * min(1.0, max(0.0, ($t - $switch - 0.5 * $skew + 1e-9) / 2e-9))}]
             set ideal [expr {$ideal + $sign * min(1.0, max(0.0, ($t - $launch + 1e-9) / 2e-9))}]
             set sign [expr {-$sign}]
         }
@@ -495,7 +500,7 @@ proc glitch_record {edges lobes {stop 8e-6} {gain 1.0} {load_edges {}} args} {
 
         # Raise LEG_T3 and lower the six bit legs from code 255 to 256
         set thermometer [expr {$vrefb * $code}]
-        set bit [expr {$vrefb * (1.0 - $code)}]
+        set bit [expr {$vrefb * (1.0 - $bit_code)}]
         lappend rows [list $t $out $reference [clock_at $t [concat $load_edges $edges]] $vrefb 1.2 \
             [expr {$ideal * $lsb}] $thermometer $bit $bit $bit $bit $bit $bit]
     }
@@ -531,6 +536,21 @@ test glitch-two-edges-second {larger glitch on the second of two edges} -body {
     set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     list [near [dict get $figures impulse_pvs] 30 3] [dict get $figures edges]
 } -result {1 2}
+
+test glitch-close-loads-first {two changes 1.5 us apart, the larger glitch first, are both measured} -body {
+    set path [write_case glitch_close_first.txt [glitch_record {1e-6 2.5e-6} {{1e-6 30} {2.5e-6 10}} 6e-6 1.0 {} -delay 3e-9]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    set changes [dict get $figures changes]
+    list [near [dict get $figures impulse_pvs] 30 3] [dict get $figures edges] \
+        [near [dict get [lindex $changes 1] impulse] 10 2]
+} -result {1 2 1}
+
+test glitch-close-loads-second {two changes 1.5 us apart, the larger glitch second, are both measured} -body {
+    set path [write_case glitch_close_second.txt [glitch_record {1e-6 2.5e-6} {{1e-6 10} {2.5e-6 30}} 6e-6 1.0 {} -delay 3e-9]]
+    set output [lindex [run_meas glitch $path] 1]
+    list [near [figure $output impulse_pvs] 30 3] [regexp {glitch measured at 2 CLK edges} $output] \
+        [regexp {window after the CLK edge at 0.9995 us ends at the next edge} $output]
+} -result {1 1 1}
 
 test glitch-load-edge-skipped {a CLK edge with no reference step is not measured} -body {
     set path [write_case glitch_load_edge.txt [glitch_record {3e-6} {{0.5e-6 80} {3e-6 12}} 6e-6 1.0 {0.5e-6}]]
@@ -598,6 +618,33 @@ test glitch-delay-second-larger {the longer leg delay on the second of two chang
     set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
     list [format %.2f [dict get $figures leg_delay_ns]] [format %.2f [expr {[dict get [lindex [dict get $figures changes] 0] delay] * 1e9}]]
 } -result {4.50 2.50}
+
+test glitch-skew {bit legs crossing 1.5 ns after the rising LEG_T3 read 1.5 ns apart} -body {
+    set path [write_case glitch_skew.txt [glitch_record {2e-6} {} 8e-6 1.0 {} -delay 3e-9 -skew 1.5e-9]]
+    set output [lindex [run_meas glitch $path] 1]
+    list [near [figure $output skew_opposite_ns] 1.5 0.02] [near [figure $output impulse_pvs] 0 0.1]
+} -result {1 1}
+
+test glitch-skew-first-larger {the larger skew on the first of two changes} -body {
+    set path [write_case glitch_skew_first.txt [glitch_record {1e-6 5e-6} {} 8e-6 1.0 {} -delay 3e-9 -skew {2.9e-9 1.1e-9}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    list [near [dict get $figures skew_opposite_ns] 2.9 0.02] \
+        [near [expr {[dict get [lindex [dict get $figures changes] 1] skew] * 1e9}] 1.1 0.02]
+} -result {1 1}
+
+test glitch-skew-second-larger {the larger skew on the second of two changes, bits ahead of LEG_T3} -body {
+    set path [write_case glitch_skew_second.txt [glitch_record {1e-6 5e-6} {} 8e-6 1.0 {} -delay 3e-9 -skew {-1.1e-9 -2.9e-9}]]
+    set figures [::meas::glitch [::meas::read_record $path 14] 2e-6 $lsb]
+    near [dict get $figures skew_opposite_ns] 2.9 0.02
+} -result 1
+
+test glitch-bits-still {a record where only LEG_T3 switches has no skew and fails} -body {
+    set rows {}
+    foreach row [glitch_record {2e-6} {} 8e-6 1.0 {} -delay 3e-9] {
+        lappend rows [lreplace $row 8 13 1.2 1.2 1.2 1.2 1.2 1.2]
+    }
+    run_meas glitch [write_case glitch_bits_still.txt $rows]
+} -match glob -result {1 *skew is unknown*}
 
 test glitch-legs-still {legs that do not switch where the reference steps fail} -body {
     set rows {}

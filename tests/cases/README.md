@@ -9,6 +9,10 @@ A glitch record has fourteen columns, as the glitch bench writes them: time, VOU
 | `glitch_delayed_clean.txt` | legs, reference and VOUT all step 3.2 ns after the CLK edge | impulse near 0, leg delay 3.7 ns |
 | `glitch_launched_at_clock.txt` | the same, with the reference launched at the CLK edge | error |
 | `glitch_delay_first.txt`, `glitch_delay_second.txt` | leg delays of 4 and 2 ns in both orders | leg delay 4.5 ns |
+| `glitch_close_first.txt`, `glitch_close_second.txt` | two changes 1.5 us apart, glitches of 30 and 10 pV s in both orders | both changes measured, 30 pV s |
+| `glitch_skew.txt` | bit legs crossing 1.5 ns after LEG_T3 | skew 1.5 ns, impulse near 0 |
+| `glitch_skew_first.txt`, `glitch_skew_second.txt` | skews of 2.9 and 1.1 ns in both orders, the bits late and then early | skew 2.9 ns |
+| `glitch_bits_still.txt` | LEG_T3 switches, the bit legs never do | error |
 | `glitch_legs_still.txt` | legs that never switch | error |
 | `glitch_old_record.txt` | the four columns of the earlier record | error |
 | `glitch_garbled.txt` | a VREFB value that is not a number | error |
