@@ -128,6 +128,11 @@ foreach step 0 127 126 128 255 205 256 281 383 384 511 469
     meas ac phase_cross find phase at=crossover
     let margin = 180 + phase_cross
     echo "$name at code $code: loop gain $&gain_db dB, crossover $&crossover Hz, margin $&margin deg"
+    let loop_gain_db = 20 * log10(gain)
+    let loop_phase_deg = phase
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_{$name}_{$code}.dat loop_gain_db loop_phase_deg
 
 * Reject a missing crossover, a low loop gain, positive feedback or a wrapped phase
     let bad = (crossover le 0) + (gain_db lt 60) + (abs(phase_dc) gt 90) + (margin lt 0) + (margin gt 180)

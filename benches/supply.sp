@@ -69,6 +69,8 @@ if points ne per_step * (steps - 1) + 2
 end
 let worst = 0
 let worst_step = -1
+let code_at = vector(steps)
+let idd_at = vector(steps)
 let s = 0
 while (s lt steps) & (dead eq 0)
   let p = per_step * s + 1
@@ -100,6 +102,8 @@ while (s lt steps) & (dead eq 0)
     let dead = 1
   end
   echo "code $&code_p: $&idd_p A"
+  let code_at[s] = code_p
+  let idd_at[s] = idd_p
   if idd_p gt worst
     let worst = idd_p
     let worst_step = s
@@ -109,6 +113,15 @@ end
 
 * Confirm the current at the worst code in one transient from power-up
 if dead eq 0
+  set sweep_plot = $curplot
+  setplot new
+  let code = {$sweep_plot}.code_at
+  let idd = {$sweep_plot}.idd_at
+  setscale code
+  set wr_singlescale
+  set wr_vecnames
+  wrdata currents.dat idd
+  setplot $sweep_plot
   let worst_code = v(code)[per_step * worst_step + 1]
   let idd_dc_ma = worst * 1000
   echo "worst code $&worst_code by DC, $&idd_dc_ma mA"

@@ -30,6 +30,11 @@ CL VOUT 0 10p
 save v(vout) v(vrefin) v(avdd) v(dvdd) v(xdut.xanalog.vrefb) v(xdut.xanalog.vlad)
 tran 10n 85u uic
 
+* Keep the supplies and VOUT for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata sequence.dat v(avdd) v(dvdd) v(vout)
+
 * Show the converter alive at code 64 after the reset
 meas tran vrefb_end avg v(xdut.xanalog.vrefb) from=80u to=85u
 meas tran vout_end avg v(vout) from=80u to=85u

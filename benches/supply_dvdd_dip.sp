@@ -33,8 +33,13 @@ CL VOUT 0 10p
 * Give every node 1 Tohm to ground, so the latch nodes held by leakage alone at -40 C keep a usable timestep
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(vout) v(vrefin) v(dvdd) v(xdut.xanalog.vrefb) v(xdut.xanalog.vlad)
+save v(vout) v(vrefin) v(avdd) v(dvdd) v(xdut.xanalog.vrefb) v(xdut.xanalog.vlad)
 tran 10n 37u uic
+
+* Keep the supplies and VOUT for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata sequence.dat v(avdd) v(dvdd) v(vout)
 
 * Show the converter alive at code 300 before the dip
 meas tran vrefb_300 avg v(xdut.xanalog.vrefb) from=26u to=27u
