@@ -1,6 +1,8 @@
 * Bench code drivers
 
 * Nine code lines from a sequence node at 1 mV per code, through 1 kohm and 50 fF of wire
+* Step the sequence node in 1 ps, not 1 ns: a slower ramp passes through every code in
+* between, flips the low lines hundreds of times and costs thousands of timesteps
 .subckt code_drive SEQ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 BC0 C0S 0 V = {dvdd} * (floor(1000 * v(seq) + 0.5) - 2 * floor((1000 * v(seq) + 0.5) / 2))
 BC1 C1S 0 V = {dvdd} * (floor((1000 * v(seq) + 0.5) / 2) - 2 * floor((1000 * v(seq) + 0.5) / 4))

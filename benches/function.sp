@@ -11,9 +11,9 @@ RREF VREFSRC VREFIN 1k
 
 * Code sequence in millivolts per code: 64 from reset, then one load every 1.5 us from 10 us
 * A code is held 1.5 us, 2.5 times the slowest settling of the 64 to 511 step, and read in its last 0.1 us
-VSEQ SEQ 0 PWL(0 0.064 9.95u 0.064 9.951u 0.511 11.45u 0.511 11.451u 0.255 12.95u 0.255 12.951u 0.256
-+ 14.45u 0.256 14.451u 0.128 15.95u 0.128 15.951u 0.065 17.45u 0.065 17.451u 0.066 18.95u 0.066 18.951u 0.068
-+ 20.45u 0.068 20.451u 0.072 21.95u 0.072 21.951u 0.080 23.45u 0.080 23.451u 0.096)
+VSEQ SEQ 0 PWL(0 0.064 9.95u 0.064 9.950001u 0.511 11.45u 0.511 11.450001u 0.255 12.95u 0.255 12.950001u 0.256
++ 14.45u 0.256 14.450001u 0.128 15.95u 0.128 15.950001u 0.065 17.45u 0.065 17.450001u 0.066 18.95u 0.066 18.950001u 0.068
++ 20.45u 0.068 20.450001u 0.072 21.95u 0.072 21.950001u 0.080 23.45u 0.080 23.450001u 0.096)
 
 * Code lines
 XCODE SEQ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 code_drive

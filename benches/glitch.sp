@@ -10,7 +10,7 @@ VREF VREFSRC 0 {vrefin}
 RREF VREFSRC VREFIN 1k
 
 * Code 64 from reset, then 255 at 11 us, 256 at 15 us and 255 at 19 us
-VSEQ SEQ 0 PWL(0 0.064 10.95u 0.064 10.951u 0.255 14.95u 0.255 14.951u 0.256 18.95u 0.256 18.951u 0.255)
+VSEQ SEQ 0 PWL(0 0.064 10.95u 0.064 10.950001u 0.255 14.95u 0.255 14.950001u 0.256 18.95u 0.256 18.950001u 0.255)
 XCODE SEQ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 code_drive
 
 * Load strobe and clock, pulsed only at the loads

@@ -10,7 +10,7 @@ VREF VREFSRC 0 {vrefin}
 RREF VREFSRC VREFIN 1k
 
 * Code 64 from reset, 511 loaded at 13 us
-VSEQ SEQ 0 PWL(0 0.064 12.95u 0.064 12.951u 0.511)
+VSEQ SEQ 0 PWL(0 0.064 12.95u 0.064 12.950001u 0.511)
 XCODE SEQ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 code_drive
 
 * Load strobe and clock, one pulse

@@ -14,7 +14,7 @@ RREF VREFSRC VREFIN 1k
 * Code 64 from reset until 15 us, 300 loaded at 20 us, code lines low again at 21 us
 VRELEASE RELEASE 0 PWL(0 0 15u 0 15.01u 1)
 BRST RSTS 0 V = v(dvdd) * v(release)
-VSEQ SEQ 0 PWL(0 0.064 19.95u 0.064 19.951u 0.300 21u 0.300 21.001u 0)
+VSEQ SEQ 0 PWL(0 0.064 19.95u 0.064 19.950001u 0.300 21u 0.300 21.000001u 0)
 XCODE SEQ CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 code_drive
 VLOAD LOADS 0 PWL(0 0 19.99u 0 19.9901u {dvdd} 20.01u {dvdd} 20.0101u 0)
 VCLK CLKS 0 PWL(0 0 20u 0 20.0001u {dvdd} 20.005u {dvdd} 20.0051u 0)
