@@ -89,7 +89,7 @@ endef
 $(foreach bench,$(CROSSING_BENCHES) function,$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_run,$(bench),$(crossing)))))
 
 # Own tests, then sign-off on every configuration
-check: meas-test generated-test signoff
+check: meas-test generated-test model-test signoff
 
 meas-test:
 	tclsh tests/meas.test
@@ -126,3 +126,4 @@ clean:
 	rm -rf $(BUILD)
 
 include flow/decoder.mk
+include model/model.mk
