@@ -78,7 +78,7 @@ proc main {} {
     puts [format "model bench: %s set: gain error %.3g, offset %.3f mV, floor %.3f mV" $corner \
         [dict get $fresh gain_error] [expr {[dict get $fresh offset] * 1e3}] [expr {[dict get $fresh floor_level] * 1e3}]]
     foreach direction {0 1} word {rising falling} {
-        puts [format "model bench: %s: delay %.1f ns, slew %.3f V/us, Vlin %.1f mV, tau %.1f and %.1f ns, ring %.3f" $word \
+        puts [format "model bench: %s: delay %.1f ns, slew %.3f V/us, Vlin %.1f mV, tau %.1f and %.1f ns" $word \
             {*}[lmap name $::fit::step_names {
                 expr {$name eq "linear" ? 1e3 * [dict get $fresh $name\[$direction\]] : [dict get $fresh $name\[$direction\]]}
             }]]

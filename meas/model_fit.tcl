@@ -9,11 +9,10 @@ namespace eval ::fit {
     variable settle_hold 5e-6
     variable ring_lsb 0.25
     variable fast_top_lsb 32.0
-    variable fast_bottom_lsb 4.0
     variable tail_bottom_lsb 0.25
     variable level_names {gain_error offset floor_level}
     variable timing_names {delay slew tau_fast tau_slow}
-    variable step_names {delay slew linear tau_fast tau_slow ring}
+    variable step_names {delay slew linear tau_fast tau_slow}
 }
 
 # Least-squares line through x and y lists: intercept and slope
@@ -175,7 +174,6 @@ proc ::fit::step_error {rows edge stop} {
 proc ::fit::step {rows edge stop lsb} {
     variable ring_lsb
     variable fast_top_lsb
-    variable fast_bottom_lsb
     variable tail_bottom_lsb
     set step [step_error $rows $edge $stop]
     set height [dict get $step height]
@@ -220,9 +218,8 @@ proc ::fit::step {rows edge stop lsb} {
     }
     set rings [expr {$peak > $ring_lsb * $lsb}]
 
-    # Fit the overshoot's decay from 70% of its peak down
-    set tail_amplitude 0.0
-    set tail_rate 0.0
+    # Fit the overshoot's decay from 70% of its peak down; its time constant is the slow one, and
+    # with it the model settles when the transistors do
     if {$rings} {
         set times {}
         set logs {}
@@ -237,35 +234,42 @@ proc ::fit::step {rows edge stop lsb} {
         if {$tail_rate >= 0} {
             error "the overshoot after the edge at $edge s does not decay"
         }
-        set tail_amplitude [expr {exp($tail_log)}]
+        set tau_slow [expr {-1.0 / $tail_rate}]
+        set settle [expr {[settle_time $rows $edge] + $edge - $launch}]
+        lassign [fit_ringing $samples $height $launch $slew [expr {exp($tail_log)}] $tail_rate $peak_time $settle] linear tau_fast
+    } else {
+
+        # Fit the approach from 32 LSB down to a quarter LSB as one exponential, joined to the slew line
+        set top [expr {min(0.1 * $height, $fast_top_lsb * $lsb)}]
+        set times {}
+        set logs {}
+        foreach sample $samples {
+            lassign $sample t error
+            if {$error <= $top && $error >= $tail_bottom_lsb * $lsb} {
+                lappend times $t
+                lappend logs [expr {log($error)}]
+            }
+        }
+        lassign [line $times $logs] fast_log fast_rate
+        if {$fast_rate >= 0} {
+            error "the output does not settle after the edge at $edge s"
+        }
+        set tau_fast [expr {-1.0 / $fast_rate}]
+        set tau_slow $tau_fast
+        set linear [join_plain $height $launch $slew $fast_log $fast_rate]
+    }
+    if {$linear <= 0} {
+        error "the settling of the step after $edge s starts past its final value"
     }
 
-    # Fit the approach, the overshoot's decay added back
-    set top [expr {min(0.1 * $height, $fast_top_lsb * $lsb)}]
-    set bottom [expr {$rings ? $fast_bottom_lsb * $lsb : $tail_bottom_lsb * $lsb}]
-    set times {}
-    set logs {}
-    foreach sample $samples {
-        lassign $sample t error
-        if {$arrival ne {} && $t >= $arrival} {
-            break
-        }
-        set fast [expr {$error + $tail_amplitude * exp($tail_rate * $t)}]
-        if {$error <= $top && $error >= $bottom && $fast > 0} {
-            lappend times $t
-            lappend logs [expr {log($fast)}]
-        }
-    }
-    lassign [line $times $logs] fast_log fast_rate
-    if {$fast_rate >= 0} {
-        error "the output does not settle after the edge at $edge s"
-    }
-    if {!$rings} {
-        set tail_rate $fast_rate
-    }
+    return [dict create delay [expr {($launch - $edge) * 1e9}] slew [expr {$slew * 1e-6}] linear $linear \
+        tau_fast [expr {$tau_fast * 1e9}] tau_slow [expr {$tau_slow * 1e9}] \
+        start [dict get $step start] final [dict get $step final] overshoot $peak]
+}
 
-    # Join the slew line and the fitted settling where they cross, searching back from where
-    # the line reaches zero; with no crossing, join them where they come closest
+# Join the slew line and the fitted approach where they cross, searching back from where the
+# line reaches zero; with no crossing, join them where they come closest
+proc ::fit::join_plain {height launch slew fast_log fast_rate} {
     set line_end [expr {$launch + $height / $slew}]
     set join {}
     set closest {}
@@ -275,8 +279,7 @@ proc ::fit::step {rows edge stop lsb} {
         if {$t < $launch} {
             break
         }
-        set curve [expr {exp($fast_log + $fast_rate * $t) - $tail_amplitude * exp($tail_rate * $t)}]
-        set gap [expr {$curve - ($height - $slew * ($t - $launch))}]
+        set gap [expr {exp($fast_log + $fast_rate * $t) - ($height - $slew * ($t - $launch))}]
         if {$gap < 0} {
             set join $t
             break
@@ -289,15 +292,102 @@ proc ::fit::step {rows edge stop lsb} {
     if {$join eq {}} {
         set join $closest
     }
-    set linear [expr {$height - $slew * ($join - $launch)}]
-    if {$linear <= 0} {
-        error "the settling of the step after $edge s starts past its final value"
-    }
-    set ring [expr {$rings ? -$tail_amplitude * exp($tail_rate * $join) / $linear : 0.0}]
+    return [expr {$height - $slew * ($join - $launch)}]
+}
 
-    return [dict create delay [expr {($launch - $edge) * 1e9}] slew [expr {$slew * 1e-6}] linear $linear \
-        tau_fast [expr {-1e9 / $fast_rate}] tau_slow [expr {-1e9 / $tail_rate}] ring $ring \
-        start [dict get $step start] final [dict get $step final] overshoot $peak]
+# Remaining error of the model's step, units V and s: the slew down to Vlin, then two time
+# constants from the error and slope where the slew ends; a step within Vlin starts from rest
+proc ::fit::step_rest {height slew linear tau_fast tau_slow elapsed} {
+    if {$height > $linear} {
+        set slewing [expr {($height - $linear) / $slew}]
+        set start $linear
+        set slope $slew
+    } else {
+        set slewing 0.0
+        set start $height
+        set slope 0.0
+    }
+    if {$elapsed < $slewing} {
+        return [expr {$height - $slew * $elapsed}]
+    }
+    set after [expr {$elapsed - $slewing}]
+    set apart [expr {1.0 / $tau_fast - 1.0 / $tau_slow}]
+
+    # Take the critically damped limit where the two time constants meet
+    if {abs($apart) <= 1e-9 / $tau_slow} {
+        return [expr {($start + ($start / $tau_slow - $slope) * $after) * exp(-$after / $tau_slow)}]
+    }
+    set fast [expr {($slope - $start / $tau_slow) / $apart}]
+    return [expr {$fast * exp(-$after / $tau_fast) + ($start - $fast) * exp(-$after / $tau_slow)}]
+}
+
+# Squared error of the model's step over a window of {elapsed error} pairs
+proc ::fit::step_cost {window height slew linear tau_fast tau_slow} {
+    set sum 0.0
+    foreach {elapsed error} $window {
+        set sum [expr {$sum + ([step_rest $height $slew $linear $tau_fast $tau_slow $elapsed] - $error) ** 2}]
+    }
+    return $sum
+}
+
+# Fast time constant of a ringing step for one Vlin: the slow part is the overshoot's fitted decay,
+# and the slope where the slew ends is the slew rate
+proc ::fit::ringing_fast {height launch slew tail_amplitude tail_rate linear} {
+    set join [expr {$launch + ($height - $linear) / $slew}]
+    set slow [expr {-$tail_amplitude * exp($tail_rate * $join)}]
+    return [expr {($linear - $slow) / ($slew + $slow * $tail_rate)}]
+}
+
+# Time after the launch at which the model's step last leaves the settling band, by 1 ns up to 3 us
+proc ::fit::rest_settle {height slew linear tau_fast tau_slow} {
+    variable settle_band
+    set previous {}
+    set last 0.0
+    for {set n 0} {$n <= 3000} {incr n} {
+        set elapsed [expr {$n * 1e-9}]
+        set outside [expr {abs([step_rest $height $slew $linear $tau_fast $tau_slow $elapsed]) - $settle_band}]
+        if {$previous ne {} && $previous > 0 && $outside <= 0} {
+            set last [expr {$elapsed - 1e-9 + 1e-9 * $previous / ($previous - $outside)}]
+        }
+        set previous $outside
+    }
+    return $last
+}
+
+# Vlin of a ringing step from a grid of 200 values from H / 2 down to H / 2000: of those with which
+# the model settles within 2 ns of the transistors, or else the nearest, the one of least squared
+# error from half-way down the slew to four slow time constants after the overshoot's peak
+proc ::fit::fit_ringing {samples height launch slew tail_amplitude tail_rate peak_time settle} {
+    set stop [expr {$peak_time - 4.0 / $tail_rate}]
+    set window {}
+    set count 0
+    foreach sample $samples {
+        lassign $sample t error
+        if {$error < 0.5 * $height && $t <= $stop && [incr count] % 2 == 0} {
+            lappend window [expr {$t - $launch}] $error
+        }
+    }
+    if {[llength $window] < 40} {
+        error "too few samples between the slew and the overshoot's decay"
+    }
+    set tau_slow [expr {-1.0 / $tail_rate}]
+    set best {}
+    foreach n [lsearch -all [lrepeat 200 x] x] {
+        set linear [expr {0.5 * $height * 0.001 ** ($n / 199.0)}]
+        set tau_fast [ringing_fast $height $launch $slew $tail_amplitude $tail_rate $linear]
+        if {$tau_fast <= 0} {
+            continue
+        }
+        set apart [expr {max(2e-9, abs([rest_settle $height $slew $linear $tau_fast $tau_slow] - $settle))}]
+        set cost [step_cost $window $height $slew $linear $tau_fast $tau_slow]
+        if {$best eq {} || $apart < [lindex $best 2] || ($apart == [lindex $best 2] && $cost < [lindex $best 3])} {
+            set best [list $linear $tau_fast $apart $cost]
+        }
+    }
+    if {$best eq {}} {
+        error "no Vlin gives the ringing step a fast time constant"
+    }
+    return [lrange $best 0 1]
 }
 
 # Settling time after an edge, as the settling figure defines it, with the last exit from the band
@@ -491,19 +581,10 @@ proc ::fit::agreement {levels model_rows codes lsb} {
 
 # Output of the model's step from start to final, launched at the edge, at time t
 proc ::fit::model_step {set direction edge start final t} {
-    set height [expr {abs($final - $start)}]
-    set linear [dict get $set linear\[$direction\]]
-    set slew [expr {[dict get $set slew\[$direction\]] * 1e6}]
     set elapsed [expr {max(0.0, $t - $edge - [dict get $set delay\[$direction\]] * 1e-9)}]
-    set slewing [expr {$height > $linear ? ($height - $linear) / $slew : 0.0}]
-    if {$elapsed < $slewing} {
-        set rest [expr {$height - $slew * $elapsed}]
-    } else {
-        set ring [dict get $set ring\[$direction\]]
-        set after [expr {($elapsed - $slewing) * 1e9}]
-        set rest [expr {min($height, $linear) * ((1.0 - $ring) * exp(-$after / [dict get $set tau_fast\[$direction\]])
-            + $ring * exp(-$after / [dict get $set tau_slow\[$direction\]]))}]
-    }
+    set rest [step_rest [expr {abs($final - $start)}] [expr {[dict get $set slew\[$direction\]] * 1e6}] \
+        [dict get $set linear\[$direction\]] [expr {[dict get $set tau_fast\[$direction\]] * 1e-9}] \
+        [expr {[dict get $set tau_slow\[$direction\]] * 1e-9}] $elapsed]
     return [expr {$final >= $start ? $final - $rest : $final + $rest}]
 }
 

@@ -26,7 +26,6 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
     real linear [0:1];
     real tau_fast [0:1];
     real tau_slow [0:1];
-    real ring [0:1];
 
     `include "runlad_params.svh"
 
@@ -37,6 +36,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
     decoder code_path (.CLK(CLK), .LOAD(LOAD), .RST_N(RST_N), .CODE(CODE), .THERM(therm), .BIN(bin));
 
     // Output state
+    bit ready;
     bit code_valid;
     bit avdd_low;
     bit invalid_reported;
@@ -65,19 +65,35 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
 
     // Output of the present segment at time t
     function automatic real trajectory(input real t);
-        real height, elapsed, slewing, rest;
+        real height, elapsed, rate, slewing, start, slope, after, apart, fast, rest;
         int d;
         d = segment_to >= segment_from ? 0 : 1;
         height = magnitude(segment_to - segment_from);
         elapsed = t > segment_start ? t - segment_start : 0.0;
+        rate = slew[d] * 1.0e-3;
 
-        // Slew at SR+ or SR- while more than Vlin from the target
-        slewing = height > linear[d] ? (height - linear[d]) / (slew[d] * 1.0e-3) : 0.0;
-        if (elapsed < slewing)
-            rest = height - slew[d] * 1.0e-3 * elapsed;
-        else
-            rest = (height < linear[d] ? height : linear[d])
-                * ((1.0 - ring[d]) * $exp(-(elapsed - slewing) / tau_fast[d]) + ring[d] * $exp(-(elapsed - slewing) / tau_slow[d]));
+        // Slew at SR+ or SR- while more than Vlin from the target, then settle from Vlin with that slope
+        if (height > linear[d]) begin
+            slewing = (height - linear[d]) / rate;
+            start = linear[d];
+            slope = rate;
+        end else begin
+            slewing = 0.0;
+            start = height;
+            slope = 0.0;
+        end
+        if (elapsed < slewing) begin
+            rest = height - rate * elapsed;
+        end else begin
+            after = elapsed - slewing;
+            apart = 1.0 / tau_fast[d] - 1.0 / tau_slow[d];
+            if (magnitude(apart) <= 1.0e-9 / tau_slow[d]) begin
+                rest = (start + (start / tau_slow[d] - slope) * after) * $exp(-after / tau_slow[d]);
+            end else begin
+                fast = (slope - start / tau_slow[d]) / apart;
+                rest = fast * $exp(-after / tau_fast[d]) + (start - fast) * $exp(-after / tau_slow[d]);
+            end
+        end
         return d == 0 ? segment_to - rest : segment_to + rest;
     endfunction
 
@@ -110,6 +126,8 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
     task automatic update();
         real now;
         real start;
+        if (!ready)
+            return;
         now = $realtime;
 
         // Hold VOUT at 0 while AVDD is low, then restart from 0
@@ -159,6 +177,8 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
     // Report a lost or unknown code once, at a step, so a reset given at time 0 is seen first
     task automatic check_code();
         bit up, lost;
+        if (!ready)
+            return;
         up = DVDD >= DVDD_LEGS && AVDD >= AVDD_LOW;
         lost = !code_valid || $isunknown(therm) || $isunknown(bin);
         if (up && lost && !invalid_reported) begin
@@ -191,7 +211,6 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
             linear[d] = UNSET;
             tau_fast[d] = UNSET;
             tau_slow[d] = UNSET;
-            ring[d] = UNSET;
         end
         load_parameters(CORNER, found);
         if (!found) begin
@@ -203,7 +222,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         foreach (weight[j, b]) complete = complete && weight[j][b] != UNSET;
         for (int d = 0; d < 2; d++)
             complete = complete && delay[d] >= 0.0 && slew[d] > 0.0 && linear[d] >= 0.0
-                && tau_fast[d] > 0.0 && tau_slow[d] > 0.0 && ring[d] != UNSET;
+                && tau_fast[d] > 0.0 && tau_slow[d] > 0.0;
         if (!complete) begin
             $display("runlad_model: error: the parameter set of corner \"%s\" is incomplete or out of range", CORNER);
             $fatal(1, "runlad_model: no parameters");
@@ -219,6 +238,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         segment_from = 0.0;
         segment_to = 0.0;
         VOUT = 0.0;
+        ready = 1'b1;
     end
 
     // Update at each event and every TSTEP
