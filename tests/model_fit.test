@@ -270,7 +270,7 @@ test drift-timing-worst-last {the larger of two timing changes, larger last} -bo
 # Parameter files
 
 test params-round-trip {a written set reads back as written} -body {
-    set path [file join $cases round_trip.svh]
+    set path [file join $cases round_trip_params.txt]
     set set [full_set $ringing]
     ::fit::write_params $path [dict create tt $set slow $set] {{written by tests/model_fit.test}}
     set sets [::fit::read_params $path]
@@ -281,11 +281,11 @@ test params-round-trip {a written set reads back as written} -body {
 test params-incomplete {a set without a slew rate is not written} -body {
     set set [full_set $ringing]
     dict unset set slew\[1\]
-    ::fit::write_params [file join $cases incomplete.svh] [dict create fast $set] {}
+    ::fit::write_params [file join $cases incomplete_params.txt] [dict create fast $set] {}
 } -returnCodes error -result {the parameter set of corner fast lacks slew[1]}
 
 test params-garbled {a garbled value fails} -body {
-    set path [file join $cases garbled.svh]
+    set path [file join $cases garbled_params.txt]
     set channel [open $path w]
     puts $channel "    if (corner == \"tt\") begin\n        offset = 0.1.2;\n    end"
     close $channel
@@ -293,7 +293,7 @@ test params-garbled {a garbled value fails} -body {
 } -returnCodes error -match glob -result {*'0.1.2' is not a number}
 
 test params-missing {a missing parameter file fails} -body {
-    ::fit::read_params [file join $cases no_such_file.svh]
+    ::fit::read_params [file join $cases no_such_params.txt]
 } -returnCodes error -match glob -result {parameter file * is missing or unreadable}
 
 # Model against transistors
