@@ -14,6 +14,7 @@ model: netlists layout
 	tclsh meas/model_fit.tcl merge model/runlad_params.svh "make model ($(MODEL_COMMAND))" \
 		"$$(git describe --always --dirty)" $(foreach corner,tt slow fast,$(MODEL_RUNS)/spec/model/$(corner))
 
-# Icarus and Verilator on the same test bench
+# The fit's own tests, then Icarus and Verilator on the same test bench
 model-test:
+	tclsh tests/model_fit.test
 	tclsh tests/model.test

@@ -19,3 +19,5 @@ A glitch record has fourteen columns, as the glitch bench writes them: time, VOU
 | `glitch_vrefb_load_edge.txt` | a 500 pV s dip at a load edge, 100 pV s at the change | 100 pV s |
 
 The peak of a VREFB kick of area A is A / (20 ns e), and the sampled CLK crosses half its swing 0.5 ns before each edge, so every leg delay reads 0.5 ns long.
+
+`tests/model_fit.test` writes its DC records here too: `NAME_points.txt` holds code, VLAD and VREFB current as the model bench's DC sweep writes them, and `NAME_outputs.txt` holds code and VOUT. They come from an ideal ladder with a known gain error, offset and floor, with a slip added where a case needs one. Its parameter-file cases (`round_trip_params.txt`, `garbled_params.txt`) are in the form of `model/runlad_params.svh`. Its step records are built in memory from the model's own step equations and are not written.
