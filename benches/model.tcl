@@ -120,8 +120,9 @@ proc main {} {
     puts [format "error_lsb = %.6g" $error_lsb]
     puts [format "settle_diff_us = %.6g" $settle_diff]
 
-    # Keep the checked set for make model
-    file copy -force [file join fresh runlad_params.svh] runlad_params.svh
+    # Keep the checked set for make model, under another name, since Icarus 12 looks for an
+    # included file in the working folder before the include path
+    file copy -force [file join fresh runlad_params.svh] checked_params.svh
 
     # Compare the fresh set with the committed one
     set sets [::fit::read_params $committed]

@@ -15,7 +15,7 @@ namespace eval ::fit {
     variable step_names {delay slew linear tau_fast tau_slow}
 }
 
-# Least-squares line through x and y lists: intercept and slope
+# Least-squares line, intercept and slope
 proc ::fit::line {xs ys} {
     set count [llength $xs]
     if {$count < 3} {
@@ -36,7 +36,7 @@ proc ::fit::line {xs ys} {
     return [list [expr {$mean_y - $slope * $mean_x}] $slope]
 }
 
-# Levels of the DC points: code to {VLAD VOUT}
+# DC levels by code, {VLAD VOUT}
 proc ::fit::read_levels {points outputs} {
     set vlad_rows [::meas::read_record $points 3]
     set vout_rows [::meas::read_record $outputs 2]
@@ -57,7 +57,7 @@ proc ::fit::read_levels {points outputs} {
     return $levels
 }
 
-# Check codes: every code of the levels from 64 up that is not a segment weight
+# Check codes from 64 up
 proc ::fit::check_codes {levels} {
     set weights [::meas::weight_codes]
     set codes {}
@@ -69,7 +69,7 @@ proc ::fit::check_codes {levels} {
     return $codes
 }
 
-# Static parameters: segment weights at VREFIN 1.2 V, gain error and offset from codes 64 and 511, floor at code 0
+# Static parameter set
 proc ::fit::static_set {levels vrefin} {
     variable vref_nominal
     foreach code [concat [::meas::weight_codes] 511] {
@@ -88,7 +88,7 @@ proc ::fit::static_set {levels vrefin} {
         }
     }
 
-    # Fit the buffer through codes 64 and 511, VLAD built as the model builds it
+    # Fit the buffer through codes 64 and 511
     set low [expr {[superposed $set 64] / $scale}]
     set high [expr {[superposed $set 511] / $scale}]
     set out_low [lindex [dict get $levels 64] 1]
@@ -103,7 +103,7 @@ proc ::fit::static_set {levels vrefin} {
     return $set
 }
 
-# VLAD of a code from a parameter set, at VREFIN 1.2 V
+# Superposed VLAD at 1.2 V
 proc ::fit::superposed {set code} {
     set segment [expr {$code >> 6}]
     set vlad [dict get $set base\[$segment\]]
@@ -115,7 +115,7 @@ proc ::fit::superposed {set code} {
     return $vlad
 }
 
-# Static VOUT of a code, as the model computes it
+# Static VOUT of a code
 proc ::fit::level {set code vrefin} {
     variable vref_nominal
     set vlad [expr {[superposed $set $code] * $vrefin / $vref_nominal}]
@@ -123,7 +123,7 @@ proc ::fit::level {set code vrefin} {
     return [expr {max($vout, [dict get $set floor_level])}]
 }
 
-# Samples of a time record's column every spacing from start to stop, by linear interpolation
+# Resample a record column
 proc ::fit::resample {rows column start stop spacing} {
     set samples {}
     set count [expr {int(floor(($stop - $start) / $spacing + 1e-9))}]
@@ -146,8 +146,8 @@ proc ::fit::resample {rows column start stop spacing} {
     return $samples
 }
 
-# Remaining error of a step after its edge, in the step's direction: H at the start, 0 on arrival,
-# every nanosecond, so that each fit sees its stretch of the step evenly whatever the simulator's timesteps
+# Step error every nanosecond, H at the edge and 0 on arrival, so that each fit weighs its stretch
+# of the step evenly whatever ngspice's timesteps
 proc ::fit::step_error {rows edge stop} {
     set start [::meas::value_at $rows $edge 1]
     set finals {}
@@ -170,7 +170,7 @@ proc ::fit::step_error {rows edge stop} {
     return [dict create start $start final $final sign $sign height [expr {abs($final - $start)}] samples $samples]
 }
 
-# Delay, slew and settling of one step, in the model's terms
+# Fit one step
 proc ::fit::step {rows edge stop lsb} {
     variable ring_lsb
     variable fast_top_lsb
@@ -218,8 +218,7 @@ proc ::fit::step {rows edge stop lsb} {
     }
     set rings [expr {$peak > $ring_lsb * $lsb}]
 
-    # Fit the overshoot's decay from 70% of its peak down; its time constant is the slow one, and
-    # with it the model settles when the transistors do
+    # Fit the overshoot's decay
     if {$rings} {
         set times {}
         set logs {}
@@ -239,7 +238,7 @@ proc ::fit::step {rows edge stop lsb} {
         lassign [fit_ringing $samples $height $launch $slew [expr {exp($tail_log)}] $tail_rate $peak_time $settle] linear tau_fast
     } else {
 
-        # Fit the approach from 32 LSB down to a quarter LSB as one exponential, joined to the slew line
+        # Fit a plain approach
         set top [expr {min(0.1 * $height, $fast_top_lsb * $lsb)}]
         set times {}
         set logs {}
@@ -267,8 +266,7 @@ proc ::fit::step {rows edge stop lsb} {
         start [dict get $step start] final [dict get $step final] overshoot $peak]
 }
 
-# Join the slew line and the fitted approach where they cross, searching back from where the
-# line reaches zero; with no crossing, join them where they come closest
+# Join an approach to the slew line where they cross, or else where they come closest
 proc ::fit::join_plain {height launch slew fast_log fast_rate} {
     set line_end [expr {$launch + $height / $slew}]
     set join {}
@@ -295,8 +293,7 @@ proc ::fit::join_plain {height launch slew fast_log fast_rate} {
     return [expr {$height - $slew * ($join - $launch)}]
 }
 
-# Remaining error of the model's step, units V and s: the slew down to Vlin, then two time
-# constants from the error and slope where the slew ends; a step within Vlin starts from rest
+# Remaining error of the model's step, in V and s
 proc ::fit::step_rest {height slew linear tau_fast tau_slow elapsed} {
     if {$height > $linear} {
         set slewing [expr {($height - $linear) / $slew}]
@@ -321,7 +318,7 @@ proc ::fit::step_rest {height slew linear tau_fast tau_slow elapsed} {
     return [expr {$fast * exp(-$after / $tau_fast) + ($start - $fast) * exp(-$after / $tau_slow)}]
 }
 
-# Squared error of the model's step over a window of {elapsed error} pairs
+# Squared error over a window
 proc ::fit::step_cost {window height slew linear tau_fast tau_slow} {
     set sum 0.0
     foreach {elapsed error} $window {
@@ -330,15 +327,14 @@ proc ::fit::step_cost {window height slew linear tau_fast tau_slow} {
     return $sum
 }
 
-# Fast time constant of a ringing step for one Vlin: the slow part is the overshoot's fitted decay,
-# and the slope where the slew ends is the slew rate
+# Fast time constant for one Vlin
 proc ::fit::ringing_fast {height launch slew tail_amplitude tail_rate linear} {
     set join [expr {$launch + ($height - $linear) / $slew}]
     set slow [expr {-$tail_amplitude * exp($tail_rate * $join)}]
     return [expr {($linear - $slow) / ($slew + $slow * $tail_rate)}]
 }
 
-# Time after the launch at which the model's step last leaves the settling band, by 1 ns up to 3 us
+# Settling time of the model's step
 proc ::fit::rest_settle {height slew linear tau_fast tau_slow} {
     variable settle_band
     set previous {}
@@ -390,8 +386,7 @@ proc ::fit::fit_ringing {samples height launch slew tail_amplitude tail_rate pea
     return [lrange $best 0 1]
 }
 
-# Settling time after an edge, as the settling figure defines it, with the last exit from the band
-# interpolated between samples
+# Settling time after an edge, the last exit from the band interpolated
 proc ::fit::settle_time {rows edge} {
     variable settle_band
     variable settle_hold
@@ -421,7 +416,7 @@ proc ::fit::settle_time {rows edge} {
     return [expr {$last - $edge}]
 }
 
-# Both steps of a record: the edge that loads 511 and the one that loads 64
+# Edges of the two steps
 proc ::fit::step_edges {rows} {
     ::meas::check_time $rows
     set edges [::meas::clock_edges $rows 2]
@@ -431,6 +426,7 @@ proc ::fit::step_edges {rows} {
     return $edges
 }
 
+# Dynamic parameter set
 proc ::fit::dynamic_set {rows lsb} {
     variable settle_hold
     lassign [step_edges $rows] rise fall
@@ -451,7 +447,7 @@ proc ::fit::dynamic_set {rows lsb} {
     return $set
 }
 
-# Parameter sets of a parameter file: corner to {name value ...}
+# Read a parameter file
 proc ::fit::read_params {path} {
     if {![file readable $path]} {
         error "parameter file $path is missing or unreadable"
@@ -483,7 +479,7 @@ proc ::fit::read_params {path} {
     return $sets
 }
 
-# Names that a complete set holds
+# Names of a complete set
 proc ::fit::set_names {} {
     set names {}
     for {set segment 0} {$segment < 8} {incr segment} {
@@ -507,7 +503,7 @@ proc ::fit::check_set {set corner} {
     }
 }
 
-# Write a parameter file with one set per corner
+# Write a parameter file
 proc ::fit::write_params {path sets header} {
     set lines [list "// Runlad model parameters"]
     foreach line $header {
@@ -529,7 +525,7 @@ proc ::fit::write_params {path sets header} {
     close $channel
 }
 
-# Largest difference of two sets: levels in LSB over every code, timing in percent
+# Drift of a fresh set
 proc ::fit::drift {fresh committed} {
     variable vref_nominal
     set lsb [expr {$vref_nominal / 512.0}]
@@ -558,7 +554,7 @@ proc ::fit::drift {fresh committed} {
     return [dict create level_lsb $level_worst level_code $level_code timing_pct $timing_worst timing_name $timing_name]
 }
 
-# Model against transistors at the check codes, in LSB
+# Model against transistors
 proc ::fit::agreement {levels model_rows codes lsb} {
     set model [::meas::code_table $model_rows]
     set worst 0.0
@@ -579,7 +575,7 @@ proc ::fit::agreement {levels model_rows codes lsb} {
     return [list $worst $worst_code]
 }
 
-# Output of the model's step from start to final, launched at the edge, at time t
+# Output of the model's step
 proc ::fit::model_step {set direction edge start final t} {
     set elapsed [expr {max(0.0, $t - $edge - [dict get $set delay\[$direction\]] * 1e-9)}]
     set rest [step_rest [expr {abs($final - $start)}] [expr {[dict get $set slew\[$direction\]] * 1e6}] \
@@ -588,11 +584,11 @@ proc ::fit::model_step {set direction edge start final t} {
     return [expr {$final >= $start ? $final - $rest : $final + $rest}]
 }
 
-# Gather the checked sets of a make model run into the committed parameter file
+# Merge the checked sets
 proc ::fit::merge {path command commit folders} {
     set sets [dict create]
     foreach folder $folders {
-        set found [read_params [file join $folder runlad_params.svh]]
+        set found [read_params [file join $folder checked_params.svh]]
         dict for {corner set} $found {
             check_set $set $corner
             if {[dict exists $sets $corner]} {

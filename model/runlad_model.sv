@@ -17,7 +17,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
     integer errors;
     integer warnings;
 
-    // Corner parameters, levels at VREFIN 1.2 V, times in ns, slew in V/us; index 0 rising, 1 falling
+    // Corner parameters, index 0 rising and 1 falling
     real base [0:7];
     real weight [0:7][0:5];
     real gain_error, offset, floor_level;
@@ -51,7 +51,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         return value < 0.0 ? -value : value;
     endfunction
 
-    // Static output at a code: VLAD(k) from the segment weights, then the buffer's gain, offset and floor
+    // Static output of a code
     function automatic real level(input int segments, input logic [5:0] bits);
         real vlad;
         real vout;
@@ -63,7 +63,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         return vout > floor_level ? vout : floor_level;
     endfunction
 
-    // Output of the present segment at time t
+    // Output of the present step
     function automatic real trajectory(input real t);
         real height, elapsed, rate, slewing, start, slope, after, apart, fast, rest;
         int d;
@@ -72,7 +72,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         elapsed = t > segment_start ? t - segment_start : 0.0;
         rate = slew[d] * 1.0e-3;
 
-        // Slew at SR+ or SR- while more than Vlin from the target, then settle from Vlin with that slope
+        // Slew down to Vlin, then settle with the slew rate as the starting slope
         if (height > linear[d]) begin
             slewing = (height - linear[d]) / rate;
             start = linear[d];
@@ -97,7 +97,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         return d == 0 ? segment_to - rest : segment_to + rest;
     endfunction
 
-    // Level that the legs and buffer head for now
+    // Present target
     function automatic real target();
         int segments;
         if (DVDD < DVDD_LEGS)
@@ -110,7 +110,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         return level(segments, bin);
     endfunction
 
-    // Start each queued change once its leg delay has passed
+    // Start changes past their leg delay
     task automatic advance(input real now);
         real start;
         while (pending > 0 && change_time[head] <= now) begin
@@ -126,71 +126,71 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
     task automatic update();
         real now;
         real start;
-        if (!ready)
-            return;
-        now = $realtime;
+        if (ready) begin
+            now = $realtime;
 
-        // Hold VOUT at 0 while AVDD is low, then restart from 0
-        if (AVDD < AVDD_LOW && !avdd_low) begin
-            avdd_low = 1'b1;
-            warnings++;
-            $display("runlad_model: warning: at %0.3f ns AVDD is %0.3f V, below %0.1f V, so VOUT is 0", now, AVDD, AVDD_LOW);
-        end else if (AVDD >= AVDD_LOW && avdd_low) begin
-            avdd_low = 1'b0;
-            segment_from = 0.0;
-            segment_start = now;
-        end
-
-        // Clear the code below DVDD_KEEP, set it by reset with DVDD up
-        if (DVDD < DVDD_KEEP)
-            code_valid = 1'b0;
-        else if (RST_N === 1'b0 && DVDD > DVDD_LEGS)
-            code_valid = 1'b1;
-
-        // Queue a new target behind the leg delay of its direction
-        wanted = target();
-        if (wanted != pushed) begin
-            if (pending == QUEUE) begin
-                errors++;
-                $display("runlad_model: error: at %0.3f ns more than %0d changes wait for the leg delay", now, QUEUE);
-            end else begin
-                start = now + delay[wanted > pushed ? 0 : 1];
-                if (pending > 0 && start < change_time[(head + pending - 1) % QUEUE])
-                    start = change_time[(head + pending - 1) % QUEUE];
-                change_time[(head + pending) % QUEUE] = start;
-                change_level[(head + pending) % QUEUE] = wanted;
-                pending++;
+            // Hold VOUT at 0 below AVDD_LOW
+            if (AVDD < AVDD_LOW && !avdd_low) begin
+                avdd_low = 1'b1;
+                warnings++;
+                $display("runlad_model: warning: at %0.3f ns AVDD is %0.3f V, below %0.1f V, so VOUT is 0", now, AVDD, AVDD_LOW);
+            end else if (AVDD >= AVDD_LOW && avdd_low) begin
+                avdd_low = 1'b0;
+                segment_from = 0.0;
+                segment_start = now;
             end
-            pushed = wanted;
-        end
 
-        advance(now);
-        if (avdd_low) begin
-            segment_from = 0.0;
-            segment_start = now;
-            VOUT = 0.0;
-        end else begin
-            VOUT = trajectory(now);
+            // Track the code-valid state
+            if (DVDD < DVDD_KEEP)
+                code_valid = 1'b0;
+            else if (RST_N === 1'b0 && DVDD > DVDD_LEGS)
+                code_valid = 1'b1;
+
+            // Queue a new target
+            wanted = target();
+            if (wanted != pushed) begin
+                if (pending == QUEUE) begin
+                    errors++;
+                    $display("runlad_model: error: at %0.3f ns more than %0d changes wait for the leg delay", now, QUEUE);
+                end else begin
+                    start = now + delay[wanted > pushed ? 0 : 1];
+                    if (pending > 0 && start < change_time[(head + pending - 1) % QUEUE])
+                        start = change_time[(head + pending - 1) % QUEUE];
+                    change_time[(head + pending) % QUEUE] = start;
+                    change_level[(head + pending) % QUEUE] = wanted;
+                    pending++;
+                end
+                pushed = wanted;
+            end
+
+            advance(now);
+            if (avdd_low) begin
+                segment_from = 0.0;
+                segment_start = now;
+                VOUT = 0.0;
+            end else begin
+                VOUT = trajectory(now);
+            end
         end
     endtask
 
-    // Report a lost or unknown code once, at a step, so a reset given at time 0 is seen first
+    // Report a lost or unknown code at a TSTEP, not at once, so that a reset given at time 0 is seen first
     task automatic check_code();
         bit up, lost;
-        if (!ready)
-            return;
-        up = DVDD >= DVDD_LEGS && AVDD >= AVDD_LOW;
-        lost = !code_valid || $isunknown(therm) || $isunknown(bin);
-        if (up && lost && !invalid_reported) begin
-            errors++;
-            invalid_reported = 1'b1;
-            if (!code_valid)
-                $display("runlad_model: error: at %0.3f ns the code is not valid (no reset with DVDD above %0.1f V since time 0 or since DVDD fell below %0.1f V), so VOUT is at full scale",
-                    $realtime, DVDD_LEGS, DVDD_KEEP);
-            else
-                $display("runlad_model: error: at %0.3f ns THERM %b or BIN %b is unknown, so VOUT is at full scale", $realtime, therm, bin);
-        end else if (!lost) begin
-            invalid_reported = 1'b0;
+        if (ready) begin
+            up = DVDD >= DVDD_LEGS && AVDD >= AVDD_LOW;
+            lost = !code_valid || $isunknown(therm) || $isunknown(bin);
+            if (up && lost && !invalid_reported) begin
+                errors++;
+                invalid_reported = 1'b1;
+                if (!code_valid)
+                    $display("runlad_model: error: at %0.3f ns the code is not valid (no reset with DVDD above %0.1f V since time 0 or since DVDD fell below %0.1f V), so VOUT is at full scale",
+                        $realtime, DVDD_LEGS, DVDD_KEEP);
+                else
+                    $display("runlad_model: error: at %0.3f ns THERM %b or BIN %b is unknown, so VOUT is at full scale", $realtime, therm, bin);
+            end else if (!lost) begin
+                invalid_reported = 1'b0;
+            end
         end
     endtask
 

@@ -12,7 +12,7 @@ module model_test;
     logic [8:0] code;
     real vout;
     string scenario;
-    logic [8:0] codes [0:7] = '{9'd64, 9'd65, 9'd127, 9'd128, 9'd255, 9'd256, 9'd448, 9'd511};
+    logic [8:0] codes [0:7];
 
     runlad_model #(.CORNER(`TEST_CORNER)) dut (
         .AVDD(avdd), .DVDD(dvdd), .VREFIN(vrefin),
@@ -35,6 +35,14 @@ module model_test;
     initial begin
         if (!$value$plusargs("scenario=%s", scenario))
             scenario = "levels";
+        codes[0] = 9'd64;
+        codes[1] = 9'd65;
+        codes[2] = 9'd127;
+        codes[3] = 9'd128;
+        codes[4] = 9'd255;
+        codes[5] = 9'd256;
+        codes[6] = 9'd448;
+        codes[7] = 9'd511;
         avdd = 3.3;
         dvdd = 1.2;
         vrefin = 1.2;

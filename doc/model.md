@@ -29,7 +29,7 @@ iverilog -g2012 -I model -o sim.vvp rtl/decoder.sv model/runlad_model.sv my_benc
 verilator --binary -j 1 -I model tests/model_test.vlt rtl/decoder.sv model/runlad_model.sv my_bench.sv
 ```
 
-`tests/model_test.vlt` turns off two lint warnings that Verilator raises on the decoder (it has no `timescale` and compares a 3-bit field with an integer). Give CORNER as a literal, such as `runlad_model #(.CORNER("slow")) dut (...)`, because Icarus 13 can't pass a string parameter of your bench on to the model. To simulate against another parameter file, put its folder ahead of `model/` on the include path (`-I build/model/spec/model/slow -I model`).
+`tests/model_test.vlt` turns off two lint warnings that Verilator raises on the decoder (it has no `timescale` and compares a 3-bit field with an integer). Give CORNER as a literal, such as `runlad_model #(.CORNER("slow")) dut (...)`, because Icarus 13 can't pass a string parameter of your bench on to the model. To simulate against another parameter file, put its folder ahead of `model/` on the include path, for example a bench run's fresh set with `-I build/model/spec/model/slow/fresh -I model`. Icarus 12 looks in the working folder before the include path, so don't keep a `runlad_params.svh` there.
 
 ## Behaviour
 
