@@ -26,7 +26,7 @@ Compile the decoder, the model and your bench together, with `model/` on the inc
 
 ```
 iverilog -g2012 -I model -o sim.vvp rtl/decoder.sv model/runlad_model.sv my_bench.sv
-verilator --binary -j 1 -I model tests/model_test.vlt rtl/decoder.sv model/runlad_model.sv my_bench.sv
+verilator --binary -j 1 -Imodel tests/model_test.vlt rtl/decoder.sv model/runlad_model.sv my_bench.sv
 ```
 
 `tests/model_test.vlt` turns off two lint warnings that Verilator raises on the decoder (it has no `timescale` and compares a 3-bit field with an integer). Give CORNER as a literal, such as `runlad_model #(.CORNER("slow")) dut (...)`, because Icarus 13 can't pass a string parameter of your bench on to the model. To simulate against another parameter file, put its folder ahead of `model/` on the include path, for example a bench run's fresh set with `-I build/model/spec/model/slow/fresh -I model`. Icarus 12 looks in the working folder before the include path, so don't keep a `runlad_params.svh` there.
@@ -49,7 +49,7 @@ verilator --binary -j 1 -I model tests/model_test.vlt rtl/decoder.sv model/runla
 
 The silicon's flops wake at any code when the logic supply has been lost, which is why a lost code gives full scale and an error, not the old level. Verilator is two-state, so an unknown code can only be caught in Icarus. The error of a lost code is reported at the next TSTEP rather than at once, so that a reset given at time 0 is seen first.
 
-VOUT is updated every TSTEP and at every change of an input. Between updates it holds its value, and each update computes it exactly from the equations above.
+VOUT is updated every TSTEP and at every change of a supply, VREFIN, RST_N or the decoder's outputs. Between updates it holds its value, and each update computes it exactly from the equations above.
 
 A corner with no parameter set, or a set that lacks a value or holds a time constant or slew rate that is not positive, stops the simulation at time 0 with an error. A missing `runlad_params.svh` stops the build.
 
