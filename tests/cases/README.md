@@ -19,3 +19,21 @@ A glitch record has fourteen columns, as the glitch bench writes them: time, VOU
 | `glitch_vrefb_load_edge.txt` | a 500 pV s dip at a load edge, 100 pV s at the change | 100 pV s |
 
 The peak of a VREFB kick of area A is A / (20 ns e), and the sampled CLK crosses half its swing 0.5 ns before each edge, so every leg delay reads 0.5 ns long.
+
+## Flow report cases
+
+`tests/flow.test` writes its cases here too: the detailed router's report and log (`route_*`), the routing log's antenna counts with the antenna report (`antenna_*`) and KLayout report databases (`drc_*`).
+
+| Case | Holds | Expected |
+|---|---|---|
+| `route_three.rpt`, `route_three.log` | three violations, the log's passes at 10 and 3 | 3 |
+| `route_clean.rpt`, `route_clean.log` | an empty report after passes at 10 and 0 | 0 |
+| `route_disagrees.log` | a last pass at 6 beside the three listed | error |
+| `route_garbled.rpt` | a line before the first violation | error |
+| `route_no_count.log` | no violation count | error |
+| `antenna_two_zero.log`, `antenna_zero_two.log` | checks of 2 and 0 in both orders | the last, 0 and 2 |
+| `antenna_zero.log` with `antenna_two.log` | a count of 0 beside a report that lists a net | error |
+| `drc_three.lyrdb`, `drc_empty.lyrdb` | three items and none | 3 and 0 |
+| `drc_truncated.lyrdb` | a database cut short | error |
+
+A missing report fails in each of the three counts.
