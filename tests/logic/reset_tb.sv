@@ -60,7 +60,8 @@ module reset_tb;
             @(negedge CLK);
             check_known("released, LOAD low");
         end
-        if ({THERM, BIN} !== 13'b0000001_000000)
+        // A known code other than 64 is an error; unknown lines are counted above
+        if ((^{THERM, BIN}) !== 1'bx && {THERM, BIN} !== 13'b0000001_000000)
             $display("reset_tb: error: code 64 not held after the release");
 
         $display("reset_tb: checks %0d unknown %0d", checks, $countones(unknown));
