@@ -71,7 +71,7 @@ The `logic` bench runs `tclsh tests/logic/run_logic.tcl`, which compiles two tes
 | reset in the middle | RST_N asserted a third of a period after an edge and held while loads are offered |
 | lost code | DVDD falls to 0 V in 1 us, stays there for 100 us with RST_N high, and returns |
 
-At every falling edge both netlists must show the rule's outputs. Every change of an output line must come within 2 ns of a rising edge at which LOAD is high, or within 2 ns of RST_N falling, and at most once in that window. After each settled code the model's VOUT must lie within 0.5 LSB of code VREFIN / 512. The lost code must raise the model's error count by exactly one, and a second model instance, whose RST_N never goes low, must raise at least one. The first model must count no other error.
+At every falling edge both netlists must show the rule's outputs. Every change of an output line must come within 2 ns of a rising edge at which LOAD is high, or within 2 ns of RST_N falling, and at most once in that window. After each settled code the model's VOUT must lie within 0.5 LSB of code VREFIN / 512. The model's typical set has a gain error of 1.8e-5 and an offset of -69 uV, together under 0.04 LSB from code 64 to 511, and its segment weights put VLAD within a few hundredths of an LSB of the ideal level. 0.5 LSB therefore leaves room for a later set and for the tail of the 5 us settling, while one wrong bit or leg (1 LSB or more) still fails. The lost code must raise the model's error count by exactly one, and a second model instance, whose RST_N never goes low, must raise at least one. The first model must count no other error.
 
 The gate-level run has no back-annotated delays, because Icarus 13 does not read the flow's SDF (conditional paths written as `1'b0`, interconnect delays to ports) and refuses the cell models' `ifnone` edge paths under `-gspecify`. Every output therefore changes at its edge, and the bench checks order and count, not delay. The clock-to-output time and every setup and hold are held by the `flow` bench.
 
@@ -86,6 +86,23 @@ The gate-level run has no back-annotated delays, because Icarus 13 does not read
 | `logic.reset_checks` | checks of the reset test |
 
 The planted fault `fault_logic` (`tests/faults/decoder_therm_slip.patch`) compares thermometer line 3 against the wrong count in the RTL and must fail the row `logic_bench`. It changes the RTL only, so its build runs no flow.
+
+## Results
+
+The figures below come from `signoff sim` runs on branch `logic` after the merge of the model (commit 8907f98), on one routed decoder (routed netlist sha256 c87b7ee9), which a fresh `make decoder-netlist` rebuilt bit for bit.
+
+| Figure | Value | Run |
+|---|---|---|
+| Worst setup slack | 7.805 ns at slow, 9.067 ns at fast | `build/sim_flow`, extracted parasitics |
+| Worst hold slack | 0.437 ns at slow, 0.192 ns at fast | `build/sim_flow`, extracted parasitics |
+| Violations | 0 (routing 0, antenna 0, rules 0) | `build/sim_flow` |
+| Density rules missed by the block alone | 15 | `build/sim_flow`, not counted |
+| Logic bench | 0 failures in 63290 checks | `build/sim_logic`, model and routed netlist |
+| Worst settled level | 0.0186 LSB | `build/sim_logic`, model |
+| Reset test | 0 unknown outputs in 13 checks | `build/sim_logic`, routed netlist |
+| Whole converter, written codes, tt | 0.0251 LSB | `build/sim_function_tt`, extracted core, schematic buffers and bias, routed decoder as transistors |
+
+The planted fault, applied to a scratch copy, gave 6334 failures in 63208 checks and a settled level 64 LSB off, so the row `logic_bench` fails as it must.
 
 ## Commands
 
