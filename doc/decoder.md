@@ -89,7 +89,7 @@ The planted fault `fault_logic` (`tests/faults/decoder_therm_slip.patch`) compar
 
 ## Results
 
-The figures below come from `signoff sim` runs on branch `logic` after the merge of the model (commit 8907f98), on one routed decoder (routed netlist sha256 c87b7ee9), which a fresh `make decoder-netlist` rebuilt bit for bit.
+The figures below come from `signoff sim` runs on one routed decoder (routed netlist sha256 c87b7ee9), whose netlist a fresh `make decoder-netlist` wrote again unchanged. The flow and logic runs were made after the merge of the model (commit 8907f98), the function run just before it with the same decoder.
 
 | Figure | Value | Run |
 |---|---|---|
