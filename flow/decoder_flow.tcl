@@ -23,7 +23,7 @@ set products [list \
     $out/decoder_mapped.v $results/6_final.v $results/6_final.odb $results/6_final.spef \
     $results/6_final.gds $reports/5_route_drc.rpt $reports/drt_antennas.log $logs/5_2_route.log \
     $out/decoder_drc.lyrdb $out/decoder_density.lyrdb \
-    $out/decoder_routed.v $out/decoder_slow.sdf $out/decoder_fast.sdf $out/decoder.spice]
+    $out/decoder_routed.v $out/decoder.spice]
 
 source [file join $root flow flow_reports.tcl]
 
@@ -47,27 +47,25 @@ proc run_logged {log args} {
 }
 
 # Time the routed decoder at one corner in its own session
-proc run_sta {corner action} {
+proc run_sta {corner} {
     global root results out
     set platform [need_env FLOW_HOME]/platforms/ihp-sg13g2
     set libraries [dict create \
         slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
         fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib]
     set folder $out
-    if {$action eq "check" && [info exists ::env(SIGNOFF_DIR)]} {
+    if {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
     }
-    set log [file join $folder sta_${action}_$corner.log]
+    set log [file join $folder sta_$corner.log]
     set ::env(STA_FINDINGS) [file join $folder check_setup_$corner.txt]
     set ::env(STA_CORNER) $corner
-    set ::env(STA_ACTION) $action
     set ::env(STA_LIBERTY) [dict get $libraries $corner]
     set ::env(STA_TECH_LEF) $platform/lef/sg13g2_tech.lef
     set ::env(STA_CELL_LEF) $platform/lef/sg13g2_stdcell.lef
     set ::env(STA_ODB) $results/6_final.odb
     set ::env(STA_SPEF) $results/6_final.spef
     set ::env(STA_SDC) [file join $root flow decoder.sdc]
-    set ::env(STA_SDF) [file join $out decoder_$corner.sdf]
     run_logged $log openroad -no_init -no_splash -threads 1 -exit [file join $root flow decoder_sta.tcl]
     set handle [open $log r]
     set text [read $handle]
@@ -88,7 +86,7 @@ proc content_sums {} {
     return $sums
 }
 
-# Place and route the mapped netlist, then write the routed netlist and its delays
+# Place and route the mapped netlist and check its rules
 proc build {} {
     global root out work results
     set mapped [file join $out decoder_mapped.v]
@@ -111,9 +109,6 @@ proc build {} {
     }
 
     file copy -force $results/6_final.v [file join $out decoder_routed.v]
-    foreach corner {slow fast} {
-        run_sta $corner sdf
-    }
     puts "routed decoder in $results"
 }
 
@@ -163,7 +158,7 @@ proc check {} {
     set setup {}
     set hold {}
     foreach corner $corners {
-        set log [run_sta $corner check]
+        set log [run_sta $corner]
         if {![regexp -line "^slack $corner setup_ns = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
             error "no setup slack at $corner"
         }

@@ -1,6 +1,6 @@
 # Routed decoder timing at one corner
 
-foreach name {STA_CORNER STA_ACTION STA_LIBERTY STA_TECH_LEF STA_CELL_LEF STA_ODB STA_SPEF STA_SDC STA_SDF STA_FINDINGS} {
+foreach name {STA_CORNER STA_LIBERTY STA_TECH_LEF STA_CELL_LEF STA_ODB STA_SPEF STA_SDC STA_FINDINGS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts "error: $name is not set"
         exit 1
@@ -61,8 +61,3 @@ set hold [expr {[sta::worst_slack_cmd min] * 1e9}]
 puts [format "slack %s setup_ns = %.4f" $corner $setup]
 puts [format "slack %s hold_ns = %.4f" $corner $hold]
 
-# Write the delays for the gate-level simulation
-if {$::env(STA_ACTION) eq "sdf"} {
-    write_sdf -corner default -digits 4 $::env(STA_SDF)
-    puts "wrote $::env(STA_SDF)"
-}

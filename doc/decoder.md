@@ -16,7 +16,7 @@ The converter's benches simulate the routed decoder, not the RTL. `make decoder-
 | Step | Script | Writes, under build/decoder |
 |---|---|---|
 | Mapping onto the sg13g2 cells (Yosys) | `flow/decoder_synth.tcl` | `decoder_mapped.v` |
-| Place and route (OpenROAD's flow scripts, about one minute on two cores) | `flow/decoder_flow.tcl build` with `flow/decoder_config.mk` and `flow/decoder.sdc` | `orfs/`, `decoder_routed.v`, `decoder_slow.sdf`, `decoder_fast.sdf`, `decoder_drc.lyrdb`, `decoder_density.lyrdb` |
+| Place and route (OpenROAD's flow scripts, about one minute on two cores) | `flow/decoder_flow.tcl build` with `flow/decoder_config.mk` and `flow/decoder.sdc` | `orfs/`, `decoder_routed.v`, `decoder_drc.lyrdb`, `decoder_density.lyrdb` |
 | Subcircuit for ngspice (Yosys) | `flow/decoder_spice.tcl` | `decoder.spice` |
 | Stamp of sources and products | `flow/decoder_flow.tcl stamp` | `flow_stamp.txt` |
 
