@@ -25,3 +25,21 @@ A glitch record has fourteen columns, as the glitch bench writes them: time, VOU
 The peak of a VREFB kick of area A is A / (20 ns e), and the sampled CLK crosses half its swing 0.5 ns before each edge, so every leg delay reads 0.5 ns long.
 
 `tests/model_fit.test` writes its DC records here too: `NAME_points.txt` holds code, VLAD and VREFB current as the model bench's DC sweep writes them, and `NAME_outputs.txt` holds code and VOUT. They come from an ideal ladder with a known gain error, offset and floor, with a slip added where a case needs one. Its parameter-file cases (`round_trip_params.txt`, `garbled_params.txt`) are in the form of `model/runlad_params.svh`. Its step records are built in memory from the model's own step equations and are not written.
+
+## Flow report cases
+
+`tests/flow.test` writes its cases here too: the detailed router's report and log (`route_*`), the routing log's antenna counts with the antenna report (`antenna_*`) and KLayout report databases (`drc_*`).
+
+| Case | Holds | Expected |
+|---|---|---|
+| `route_three.rpt`, `route_three.log` | three violations, the log's passes at 10 and 3 | 3 |
+| `route_clean.rpt`, `route_clean.log` | an empty report after passes at 10 and 0 | 0 |
+| `route_disagrees.log` | a last pass at 6 beside the three listed | error |
+| `route_garbled.rpt` | a line before the first violation | error |
+| `route_no_count.log` | no violation count | error |
+| `antenna_two_zero.log`, `antenna_zero_two.log` | checks of 2 and 0 in both orders | the last, 0 and 2 |
+| `antenna_zero.log` with `antenna_two.log` | a count of 0 beside a report that lists a net | error |
+| `drc_three.lyrdb`, `drc_empty.lyrdb` | three items and none | 3 and 0 |
+| `drc_truncated.lyrdb` | a database cut short | error |
+
+A missing report fails in each of the three counts.
