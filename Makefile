@@ -126,3 +126,4 @@ clean:
 	rm -rf $(BUILD)
 
 include flow/decoder.mk
+include benches/gradient.mk

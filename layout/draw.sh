@@ -28,7 +28,7 @@ run_magic() {
 }
 
 mkdir -p "$out"
-rm -f "$out/runlad_core.figures" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
+rm -f "$out/runlad_core.figures" "$out/runlad_core.units" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
     "$out/sw_unit.gds" "$out/leg_switch_8.gds" "$out/leg_switch_4.gds" "$out/sw_leg.gds" "$out/dvdd_detect.gds" \
     "$out/leg_cell_8.gds" "$out/leg_cell_4.gds"
 
@@ -59,6 +59,7 @@ echo "draw.sh: drawing runlad_core with Magic (log in $out/magic.log)"
 run_magic runlad_core magic.log
 test -s "$out/runlad_core.figures" || { echo "draw.sh: Magic wrote no figures" >&2; exit 1; }
 test -s "$out/runlad_core_magic.gds" || { echo "draw.sh: Magic wrote no GDS" >&2; exit 1; }
+test -s "$out/runlad_core.units" || { echo "draw.sh: Magic wrote no unit centres" >&2; exit 1; }
 
 # Add EXTBlock and, when asked, draw the picture
 if [ -n "$picture" ]; then

@@ -270,7 +270,45 @@ dict for {name index} $unit_column {
         error "unit $name is not in the ladder table"
     }
     unit $name [column_x $index] $active_y [dict get $unit_lengths $name]
+    dict set unit_centre $name [list [column_x $index] $active_y]
 }
+
+# Write each unit's centre for the gradient bench
+set file [open [file join $out runlad_core.units] w]
+puts $file "# Ladder units of runlad_core, written by layout/runlad_core.tcl"
+puts $file "# name, centre x and y in um from the core's lower left corner, length in um"
+dict for {name centre} $unit_centre {
+    puts $file [format "%s %.3f %.3f %.2f" $name {*}$centre [dict get $unit_lengths $name]]
+}
+close $file
+
+# Give each element's centroid offset from the array's centre
+set array_x [expr {([column_x 0] + [column_x 33]) / 2.0}]
+set elements {}
+foreach leg {T0 T1 T2 T3 T4 T5 T6 B5 B4 B3 B2 B1 B0 TERM} {
+    dict set elements [string tolower $leg] [list R${leg}A R${leg}B]
+}
+foreach bridge {0 1 2 3 4 5} {
+    dict set elements br$bridge [list RBR$bridge]
+}
+set leg_offset 0.0
+dict for {element members} $elements {
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach name $members {
+        lassign [dict get $unit_centre $name] x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set offset_x [expr {$sum_x / [llength $members] - $array_x}]
+    set offset_y [expr {$sum_y / [llength $members] - $active_y}]
+    dict set figures centroid_${element}_x_um $offset_x
+    dict set figures centroid_${element}_y_um $offset_y
+    if {[llength $members] == 2} {
+        set leg_offset [expr {max($leg_offset, abs($offset_x), abs($offset_y))}]
+    }
+}
+dict set figures centroid_leg_max_um $leg_offset
 
 # Give the head centre and the neck of every unit
 proc head_y {name side} {
