@@ -18,22 +18,40 @@ set drop_half 11.0
 set pin_half 10.0
 set crossing_half 10.0
 set strip_half 14.0
+set stub_half 6.0
+set bridge_stub_half 2.0
+set descent_half 3.5
+set pad_half 5.0
+set upright_layers {metal1 metal2 metal3 metal4 metal5 metal6}
+set riser_half 9.0
+set track_min 3.0
+set track_max 28.0
 
-# Order the array by pair slots: thermometer legs about the centre, binary section between them
-set slots {
-    TERM B0 T6 P3 T4 B1 T2 B2 T0 P2 T1 B3 T3 B4 T5 P1 B5
-}
-set pairs {
-    P3 {RBR0 RBR1 N1} P2 {RBR2 RBR3 N3} P1 {RBR4 RBR5 N5}
+# Pair the columns about the centre: pair p holds columns p and 33 - p
+# Each leg's lower unit B takes the even column of its pair, so every B stands over its own slot
+set pair_legs {B0 B2 TERM B3 B1 B4 T0 T1 T2 T3 T4 T5 T6 B5}
+
+# Put the bridges in the six centre columns, those of N5 and N4 in the middle two
+set bridge_columns {14 RBR1 15 RBR3 16 RBR5 17 RBR4 18 RBR2 19 RBR0}
+
+# Name the node at each bridge's upper and lower head
+set bridge_nodes {
+    RBR1 {N2 N1} RBR3 {N4 N3} RBR5 {VLAD N5} RBR4 {N4 N5} RBR2 {N2 N3} RBR0 {N0 N1}
 }
 
-# Name the track that each unit's lower head joins
-set lower_track {
-    RTERMA track1 RB0A track1 RBR0 track1 RBR1 track1 RB2A track1 RBR2 track1
-    RBR3 track1 RB4A track1 RBR4 track1
-    RB1A track2 RB3A track2 RB5A track2
-    RT0A vlad RT1A vlad RT2A vlad RT3A vlad RT4A vlad RT5A vlad RT6A vlad RBR5 vlad
-}
+# Join the lower heads of the N5 bridges below the row and bring N5 down between them
+set n5_half 6.5
+
+# Bring the upper bridge nodes down in the gaps beside the bridges
+# Each node runs on its own level above the row: a jog (level 0) or a strap (levels 1 and 2)
+set descents {VLAD {15.5 0} N4 {14.5 1} N2 {17.5 2} N0 {18.5 0}}
+
+# Stack the node tracks below the row, VLAD nearest to it
+set track_levels {N5 0 N0 0 VLAD 1 N4 2 N3 3 N2 4 N1 5}
+set level_heights {0 10.0 1 24.0 2 14.0 3 14.0 4 14.0 5 14.0}
+
+# Total series wiring that every leg's mid-node run is sized to reach
+set leg_target_ohm 1.5
 
 # Take sheet and cut resistances at typical from the process specification
 set sheet {metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088 metal6 0.018 metal7 0.011}
@@ -51,8 +69,6 @@ set ring_half_length [expr {$unit_length / 2.0 + 1.14}]
 set shapes {}
 set figures {}
 set ties {}
-
-# Round to the 5 nm grid
 
 # Paint one layer and record the shape
 proc rect {layer x1 y1 x2 y2} {
@@ -112,6 +128,15 @@ proc stack {layers x1 y1 x2 y2} {
     return $ohms
 }
 
+# Add up the via resistances that a stack returned
+proc stack_ohm {ohms} {
+    set total 0.0
+    foreach {name ohm} $ohms {
+        set total [expr {$total + $ohm}]
+    }
+    return $total
+}
+
 # Give the resistance of parallel layers over a run of given length and width
 proc run_ohm {layers length width} {
     global sheet
@@ -120,6 +145,11 @@ proc run_ohm {layers length width} {
         set conductance [expr {$conductance + $width / ([dict get $sheet $layer] * abs($length))}]
     }
     return [expr {1.0 / $conductance}]
+}
+
+# Give the resistance of two runs in parallel
+proc parallel {first second} {
+    return [expr {1.0 / (1.0 / $first + 1.0 / $second)}]
 }
 
 # Add a piece of wiring to a figure
@@ -169,7 +199,7 @@ proc tie {x1 y1 x2 y2} {
     lappend ties [list $x1 $y1 $x2 $y2]
 }
 
-# Put a port label on a drawn shape
+# Give the centre of a unit column and of a leg slot
 proc column_x {index} {
     global column
     return [expr {$column * ($index + 1.5)}]
@@ -205,6 +235,39 @@ foreach entry [ladder_units] {
 set width [expr {$column * 36}]
 set centre_x [slot_x 8]
 
+# Assign every unit its column and every leg its slot
+set unit_column {}
+set slot_of_leg {}
+set leg_of_pair {}
+set pair 0
+foreach leg $pair_legs {
+    set even [expr {$pair % 2 == 0 ? $pair : 33 - $pair}]
+    dict set unit_column R${leg}B $even
+    dict set unit_column R${leg}A [expr {33 - $even}]
+    dict set slot_of_leg $leg [expr {$even / 2}]
+    dict set leg_of_pair $pair $leg
+    incr pair
+}
+dict for {index name} $bridge_columns {
+    dict set unit_column $name $index
+}
+if {[dict size $unit_column] != 34} {
+    error "the column table places [dict size $unit_column] units, not 34"
+}
+
+# Name the node at each unit's lower head
+set lower_node {}
+foreach leg $pair_legs {
+    dict set lower_node R${leg}A [switch -glob $leg {
+        TERM { string cat N0 }
+        T? { string cat VLAD }
+        default { string cat N[string index $leg 1] }
+    }]
+}
+dict for {name nodes} $bridge_nodes {
+    dict set lower_node $name [lindex $nodes 1]
+}
+
 # Stack the rows from the bottom
 set cap_y0 2.0
 set cap_y1 [expr {$cap_y0 + $cap_side + 1.2}]
@@ -216,21 +279,34 @@ set pin_y1 [expr {$pin_y0 + 6.0}]
 set tie_top_y [expr {$pin_y1 + 1.0}]
 set dummy_bottom_y [expr {$tie_top_y + $tie_width + 1.5 + $ring_half_length}]
 
-# Stack channel B below the active row
-set channel_b [expr {0.6 + 6.0 + 1.0 + 6.0 + 1.0 + 6.0 + 1.5 + 20.0 + 1.0 + 2.0 + 2.0}]
+# Stack channel B below the active row: B head pads, the sense line, then the node tracks
+set channel_b [expr {0.6 + 6.0 + 1.0 + 2.0 + 1.5}]
+dict for {level height} $level_heights {
+    set channel_b [expr {$channel_b + $height + 1.0}]
+}
 set active_y [expr {$dummy_bottom_y + 2 * $ring_half_length + $channel_b}]
-set top_dummy_y [expr {$active_y + 2 * $ring_half_length + 8.0}]
-set height [expr {$top_dummy_y + $ring_half_length + 2.0}]
-
 set ring_bottom [expr {$active_y - $ring_half_length}]
 set ring_top [expr {$active_y + $ring_half_length}]
 set band_h [list [expr {$ring_bottom - 6.6}] [expr {$ring_bottom - 0.6}]]
-set track2 [list [expr {$ring_bottom - 13.6}] [expr {$ring_bottom - 7.6}]]
-set track1 [list [expr {$ring_bottom - 20.6}] [expr {$ring_bottom - 14.6}]]
-set band_v [list [expr {$ring_bottom - 42.1}] [expr {$ring_bottom - 22.1}]]
-set sense [list [expr {$ring_bottom - 45.1}] [expr {$ring_bottom - 43.1}]]
-set strap [list [expr {$ring_top + 0.6}] [expr {$ring_top + 6.6}]]
-puts [format "runlad_core: %.1f um by %.1f um, active row at y = %.2f" $width $height $active_y]
+set sense [list [expr {$ring_bottom - 9.6}] [expr {$ring_bottom - 7.6}]]
+set level_y {}
+set y [expr {$ring_bottom - 10.6}]
+dict for {level height} $level_heights {
+    dict set level_y $level [list [expr {$y - $height}] $y]
+    set y [expr {$y - $height - 1.0}]
+}
+set channel_b_y0 [expr {$y + 1.0 - 0.5}]
+
+# Stack channel T above it: the pad band with the bridge levels, then the top dummies
+set pad_band [list [expr {$ring_top + 0.6}] [expr {$ring_top + 14.6}]]
+set bridge_level_y [dict create \
+    0 [list [expr {$ring_top + 0.6}] [expr {$ring_top + 4.6}]] \
+    1 [list [expr {$ring_top + 5.6}] [expr {$ring_top + 9.6}]] \
+    2 [list [expr {$ring_top + 10.6}] [expr {$ring_top + 14.6}]]]
+set top_dummy_y [expr {$ring_top + 16.0 + $ring_half_length}]
+set track_base [expr {$ring_top + 16.5}]
+lassign $band_h band_h_y0 band_h_y1
+lassign $pad_band pad_y0 pad_y1
 
 # Place the dummy ring
 puts "runlad_core: placing the dummy ring"
@@ -241,30 +317,8 @@ for {set index -1} {$index <= 34} {incr index} {
 dummy DL [column_x -1] $active_y
 dummy DR [column_x 34] $active_y
 
-# Place the ladder units, A on the left column of a leg's slot and B on the right
+# Place the ladder units, each leg's A and B mirrored about the centre
 puts "runlad_core: placing 34 ladder units"
-set unit_column {}
-set slot_of_leg {}
-set slot 0
-foreach content $slots {
-    if {[dict exists $pairs $content]} {
-        lassign [dict get $pairs $content] left right
-    } elseif {$content eq "TERM"} {
-        set left RTERMA; set right RTERMB
-    } else {
-        set kind [string index $content 0]
-        set number [string index $content 1]
-        set left R${kind}${number}A; set right R${kind}${number}B
-        dict set slot_of_leg $content $slot
-    }
-    if {$content eq "TERM"} { dict set slot_of_leg TERM $slot }
-    dict set unit_column $left [expr {2 * $slot}]
-    dict set unit_column $right [expr {2 * $slot + 1}]
-    incr slot
-}
-if {[dict size $unit_column] != 34} {
-    error "the slot table places [dict size $unit_column] units, not 34"
-}
 dict for {name index} $unit_column {
     if {![dict exists $unit_lengths $name]} {
         error "unit $name is not in the ladder table"
@@ -310,22 +364,23 @@ dict for {element members} $elements {
 }
 dict set figures centroid_leg_max_um $leg_offset
 
-# Give the head centre and the neck of every unit
+# Give the head centre of a unit
 proc head_y {name side} {
     global unit_lengths active_y
     set half [expr {[dict get $unit_lengths $name] / 2.0}]
     return [expr {$active_y + $side * ($half + 0.28)}]
 }
 
-proc neck {name side} {
-    global unit_lengths active_y unit_column head_half_width ring_bottom ring_top
+# Draw a neck from a head through the guard ring to a given height, and give its resistance
+proc neck {name side end} {
+    global unit_lengths active_y unit_column head_half_width
     set x [column_x [dict get $unit_column $name]]
     set half [expr {[dict get $unit_lengths $name] / 2.0}]
     if {$side > 0} {
         set y1 [expr {$active_y + $half + 0.2}]
-        set y2 [expr {$ring_top + 0.6}]
+        set y2 $end
     } else {
-        set y1 [expr {$ring_bottom - 0.6}]
+        set y1 $end
         set y2 [expr {$active_y - $half - 0.2}]
     }
     rect metal1 [expr {$x - $head_half_width}] $y1 [expr {$x + $head_half_width}] $y2
@@ -333,159 +388,282 @@ proc neck {name side} {
     return [run_ohm metal1 $length [expr {2 * $head_half_width}]]
 }
 
-# Strap the upper heads of every slot's pair in channel T
-puts "runlad_core: strapping the upper heads"
-lassign $strap strap_y0 strap_y1
-set strap_ohm {}
+# Draw the lower necks down to channel B
 dict for {name index} $unit_column {
-    dict set neck_top $name [neck $name 1]
-}
-for {set slot 0} {$slot < 17} {incr slot} {
-    set x1 [expr {[column_x [expr {2 * $slot}]] - $head_half_width}]
-    set x2 [expr {[column_x [expr {2 * $slot + 1}]] + $head_half_width}]
-    stack {metal1 metal2} $x1 $strap_y0 $x2 $strap_y1
-    dict set strap_ohm $slot [run_ohm {metal1 metal2} $column [expr {$strap_y1 - $strap_y0}]]
+    dict set neck_bottom $name [neck $name -1 [expr {$ring_bottom - 0.6}]]
 }
 
-# Draw the lower necks
-dict for {name index} $unit_column {
-    dict set neck_bottom $name [neck $name -1]
+# Join the bridges' upper heads on their levels and drop each upper node beside them
+puts "runlad_core: bringing VLAD, N4, N2 and N0 down beside the bridges"
+set bridge_of_node {}
+dict for {name nodes} $bridge_nodes {
+    dict lappend bridge_of_node [lindex $nodes 0] $name
 }
+set landing_y {}
+dict for {node place} $descents {
+    lassign $place gap level
+    lassign [dict get $bridge_level_y $level] level_y0 level_y1
+    set gap_x [column_x $gap]
+    set members [dict get $bridge_of_node $node]
 
-# Cross each bridge pair's upper node down to track 2 between its two units
-puts "runlad_core: crossing N5, N3 and N1 down to track 2"
-lassign $track2 track2_y0 track2_y1
-lassign $track1 track1_y0 track1_y1
-lassign $band_v bus_y0 bus_y1
-lassign $band_h band_h_y0 band_h_y1
-dict for {pair members} $pairs {
-    lassign $members left right node
-    set gap_x [expr {[column_x [dict get $unit_column $left]] + $column / 2.0}]
-    rect metal1 [expr {$gap_x - 3.0}] $track2_y0 [expr {$gap_x + 3.0}] $strap_y0
-    rect metal2 [expr {$gap_x - $crossing_half}] $track2_y0 [expr {$gap_x + $crossing_half}] $strap_y1
-    rect metal3 [expr {$gap_x - $crossing_half}] $track2_y0 [expr {$gap_x + $crossing_half}] $strap_y1
-    via via1 [expr {$gap_x - 3.0}] $track2_y0 [expr {$gap_x + 3.0}] $strap_y0
-    via via2 [expr {$gap_x - $crossing_half}] $track2_y0 [expr {$gap_x + $crossing_half}] $strap_y1
-    dict set crossing_x $node $gap_x
-    dict set crossing_ohm $node [expr {
-        1.0 / (1.0 / [run_ohm metal1 [expr {$strap_y0 - $track2_y1}] 6.0] +
-               1.0 / [run_ohm {metal2 metal3} [expr {$strap_y0 - $track2_y1}] [expr {2 * $crossing_half}]])}]
-}
-
-# Run each lower stub down to its track or to the VLAD bus
-puts "runlad_core: running the lower stubs to tracks 1, 2 and the VLAD bus"
-dict for {name track} $lower_track {
-    set x [column_x [dict get $unit_column $name]]
-    set leg_a [string match RT?A $name]
-    set top [expr {$ring_bottom - 0.6}]
-    set ohm 0.0
-    if {$track eq "track2"} {
-        rect metal1 [expr {$x - 2.5}] $track2_y0 [expr {$x + 2.5}] $top
-        set ohm [run_ohm metal1 [expr {$top - ($track2_y0 + $track2_y1) / 2.0}] 5.0]
-        set ohm [expr {$ohm + [via via1 [expr {$x - 2.5}] $track2_y0 [expr {$x + 2.5}] $track2_y1]}]
-    } elseif {$track eq "track1"} {
-        rect metal1 [expr {$x - 2.5}] $track1_y0 [expr {$x + 2.5}] $top
-        set ohm [run_ohm metal1 [expr {$top - ($track1_y0 + $track1_y1) / 2.0}] 5.0]
-        set ohm [expr {$ohm + [via via1 [expr {$x - 2.5}] $track1_y0 [expr {$x + 2.5}] $track1_y1]}]
-    } elseif {$leg_a} {
-        # Widen the stub only below band H, clear of the next slot's B pad
-        rect metal1 [expr {$x - 4.0}] $track2_y1 [expr {$x + 4.0}] $top
-        rect metal1 [expr {$x - 9.0}] $bus_y0 [expr {$x + 9.0}] $track2_y1
-        set ohm [run_ohm metal1 [expr {$top - $track2_y1}] 8.0]
-        set ohm [expr {$ohm + [run_ohm metal1 [expr {$track2_y1 - ($bus_y0 + $bus_y1) / 2.0}] 18.0]}]
-        set ohm [expr {$ohm + [via via1 [expr {$x - 9.0}] $bus_y0 [expr {$x + 9.0}] $bus_y1]}]
-    } else {
-        # Keep the bridge's stub narrow past the crossing beside it
-        rect metal1 [expr {$x - 2.5}] [expr {$track2_y0 - 1.0}] [expr {$x + 2.5}] $top
-        rect metal1 [expr {$x - 9.0}] $bus_y0 [expr {$x + 9.0}] [expr {$track2_y0 - 1.0}]
-        set ohm [run_ohm metal1 [expr {$top - $track2_y0 + 1.0}] 5.0]
-        set ohm [expr {$ohm + [run_ohm metal1 [expr {$track2_y0 - 1.0 - ($bus_y0 + $bus_y1) / 2.0}] 18.0]}]
-        set ohm [expr {$ohm + [via via1 [expr {$x - 9.0}] $bus_y0 [expr {$x + 9.0}] $bus_y1]}]
+    # Run the necks up to the level, then the jog or strap across to the gap
+    set xs [list [expr {$gap_x - $descent_half}] [expr {$gap_x + $descent_half}]]
+    foreach name $members {
+        dict set neck_top $name [neck $name 1 $level_y1]
+        set x [column_x [dict get $unit_column $name]]
+        lappend xs [expr {$x - $head_half_width}] [expr {$x + $head_half_width}]
     }
-    dict set stub_ohm $name $ohm
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    stack {metal1 metal2} $x1 $level_y0 $x2 $level_y1
+    foreach name $members {
+        set x [column_x [dict get $unit_column $name]]
+        dict set jog_ohm $name [run_ohm {metal1 metal2} [expr {$x - $gap_x}] [expr {$level_y1 - $level_y0}]]
+    }
+
+    # Drop through the row between the units on Metal1 to TopMetal1
+    set landing [dict get $track_levels $node]
+    lassign [dict get $level_y $landing] track_y0 track_y1
+    set dx1 [expr {$gap_x - $descent_half}]
+    set dx2 [expr {$gap_x + $descent_half}]
+    set descent_width [expr {2 * $descent_half}]
+    rect metal1 $dx1 $ring_top $dx2 $level_y1
+    set row [stack $upright_layers $dx1 $band_h_y0 $dx2 $ring_top]
+    set ohm [expr {[run_ohm metal1 [expr {$level_y0 - $ring_top}] $descent_width] + [stack_ohm $row] +
+        [run_ohm $upright_layers [expr {$ring_top - $band_h_y0}] $descent_width]}]
+
+    # Continue across the tracks above its own without Metal2 and Metal3, and land on it
+    foreach layer {metal1 metal4 metal5 metal6} {
+        rect $layer $dx1 $track_y0 $dx2 $band_h_y0
+    }
+    set land [stack $upright_layers $dx1 $track_y0 $dx2 $track_y1]
+    set across [expr {$band_h_y0 - ($track_y0 + $track_y1) / 2.0}]
+    set ohm [expr {$ohm + [run_ohm {metal1 metal4 metal5 metal6} $across $descent_width] + [stack_ohm $land]}]
+    dict set descent_ohm $node $ohm
+    dict set landing_x $node $gap_x
 }
 
-# Draw the even nodes on track 1 and the crossed odd nodes on track 2
-foreach {node members} {N0 {RTERMA RB0A RBR0} N2 {RBR1 RB2A RBR2} N4 {RBR3 RB4A RBR4}} {
-    set xs [lmap name $members {column_x [dict get $unit_column $name]}]
-    stack {metal2 metal3} [expr {[tcl::mathfunc::min {*}$xs] - 2.5}] $track1_y0 \
-        [expr {[tcl::mathfunc::max {*}$xs] + 2.5}] $track1_y1
-}
-foreach {node member} {N1 RB1A N3 RB3A N5 RB5A} {
-    set x [column_x [dict get $unit_column $member]]
-    set from [dict get $crossing_x $node]
-    stack {metal2 metal3} [expr {$from - $crossing_half}] $track2_y0 [expr {$x + 2.5}] $track2_y1
-    dict set track2_ohm $node [run_ohm {metal2 metal3} [expr {$x - $from}] [expr {$track2_y1 - $track2_y0}]]
+# Draw each leg's mid-node pads over its two units' upper heads
+puts "runlad_core: drawing the mid-node pads"
+set pad_ohm {}
+dict for {pair leg} $leg_of_pair {
+    set layer [expr {$pair % 2 == 0 ? "metal7" : "metal6"}]
+    set layers [expr {$layer eq "metal7" ? {metal1 metal2 metal3 metal4 metal5 metal6 metal7} : {metal1 metal2 metal3 metal4 metal5 metal6}}]
+    foreach name [list R${leg}A R${leg}B] {
+        set x [column_x [dict get $unit_column $name]]
+        dict set neck_top $name [neck $name 1 $pad_y0]
+        dict set pad_ohm $name [stack_ohm [stack $layers [expr {$x - $pad_half}] $pad_y0 [expr {$x + $pad_half}] $pad_y1]]
+    }
 }
 
-# Draw the VLAD bus and its sense line to the right edge
-puts "runlad_core: drawing the VLAD bus"
-set bus_x1 [expr {[column_x [dict get $unit_column RT6A]] - 9.0}]
-set bus_x2 [expr {[column_x [dict get $unit_column RBR5]] + 9.0}]
-stack {metal2 metal3} $bus_x1 $bus_y0 $bus_x2 $bus_y1
+# Run the lower stubs down to their tracks on Metal1, and on Metal4 and Metal5 beside it
+# The two runs are counted in parallel, each with every via on its way.
+puts "runlad_core: running the lower stubs to the node tracks and the VLAD bus"
+set members {}
+dict for {name node} $lower_node {
+    if {$name in {RBR5 RBR4}} continue
+    set x [column_x [dict get $unit_column $name]]
+    set half [expr {[string match RBR* $name] ? $bridge_stub_half : $stub_half}]
+    lassign [dict get $level_y [dict get $track_levels $node]] track_y0 track_y1
+    set x1 [expr {$x - $half}]
+    set x2 [expr {$x + $half}]
+    set top [stack {metal1 metal2 metal3 metal4 metal5} $x1 $band_h_y0 $x2 $band_h_y1]
+    foreach layer {metal1 metal4 metal5} {
+        rect $layer $x1 $track_y0 $x2 $band_h_y0
+    }
+    set land [stack {metal1 metal2 metal3 metal4 metal5} $x1 $track_y0 $x2 $track_y1]
+    set track_mid [expr {($track_y0 + $track_y1) / 2.0}]
+    set through_metal1 [expr {[run_ohm metal1 [expr {$band_h_y1 - $track_mid}] [expr {2 * $half}]] + [dict get $land via1]}]
+    set through_metal4 [expr {[stack_ohm $top] + [run_ohm {metal4 metal5} [expr {$band_h_y0 - $track_mid}] [expr {2 * $half}]] +
+        [dict get $land via3] + [dict get $land via4]}]
+    dict set stub_ohm $name [parallel $through_metal1 $through_metal4]
+    dict lappend members $node $x1 $x2
+}
+
+# Strap the N5 bridges' lower heads and run N5 down to its track
+lassign [dict get $level_y [dict get $track_levels N5]] track_y0 track_y1
+set x1 [expr {[column_x [dict get $unit_column RBR5]] - $head_half_width}]
+set x2 [expr {[column_x [dict get $unit_column RBR4]] + $head_half_width}]
+set strap [stack {metal1 metal2 metal3 metal4 metal5} $x1 $band_h_y0 $x2 $band_h_y1]
+set n5_x [expr {($x1 + $x2) / 2.0}]
+
+# Keep TopMetal1 to the run's own width, clear of the drops beside it (TM1.b)
+set strap [concat $strap [stack {metal5 metal6} [expr {$n5_x - $n5_half}] $band_h_y0 [expr {$n5_x + $n5_half}] $band_h_y1]]
+foreach layer {metal1 metal4 metal5 metal6} {
+    rect $layer [expr {$n5_x - $n5_half}] $track_y0 [expr {$n5_x + $n5_half}] $band_h_y0
+}
+set land [stack $upright_layers [expr {$n5_x - $n5_half}] $track_y0 [expr {$n5_x + $n5_half}] $track_y1]
+set length [expr {($band_h_y0 + $band_h_y1) / 2.0 - ($track_y0 + $track_y1) / 2.0}]
+set ohm [expr {[stack_ohm $strap] + [run_ohm {metal1 metal4 metal5 metal6} $length [expr {2 * $n5_half}]] + [stack_ohm $land]}]
+dict set descent_ohm N5 $ohm
+dict set landing_x N5 $n5_x
+dict set level_ohm RBR5 [run_ohm {metal1 metal2 metal3 metal4 metal5} [expr {$n5_x - [column_x [dict get $unit_column RBR5]]}] \
+    [expr {$band_h_y1 - $band_h_y0}]]
+set sense_x [expr {($n5_x + $n5_half + [dict get $landing_x N2] - $descent_half) / 2.0}]
+
+dict for {node x} $landing_x {
+    set half [expr {$node eq "N5" ? $n5_half : $descent_half}]
+    dict lappend members $node [expr {$x - $half}] [expr {$x + $half}]
+}
+
+# Draw each node's track on Metal2 and Metal3 across all that join it
+dict for {node edges} $members {
+    lassign [dict get $level_y [dict get $track_levels $node]] track_y0 track_y1
+    stack {metal2 metal3} [tcl::mathfunc::min {*}$edges] $track_y0 [tcl::mathfunc::max {*}$edges] $track_y1
+}
+
+# Give the track run from a point to the node's own bridge toward VLAD, or to the sense point on VLAD
+proc track_ohm {node x} {
+    global track_levels level_y unit_column bridge_nodes landing_x sense_x
+    if {$node eq "VLAD"} {
+        set to $sense_x
+    } elseif {[dict exists $landing_x $node]} {
+        set to [dict get $landing_x $node]
+    } else {
+        set to [column_x [dict get $unit_column RBR[string index $node 1]]]
+    }
+    lassign [dict get $level_y [dict get $track_levels $node]] track_y0 track_y1
+    if {abs($x - $to) < 0.01} {
+        return 0.0
+    }
+    return [run_ohm {metal2 metal3} [expr {$x - $to}] [expr {$track_y1 - $track_y0}]]
+}
+
+# Take VLAD up from the bus to its own Metal3 sense line and out to the right edge
+# The tap rises between the N5 run and the N2 drop, where the N5 track above the bus has a gap.
 lassign $sense sense_y0 sense_y1
-rect metal3 [expr {$centre_x - 1.0}] $sense_y0 [expr {$centre_x + 1.0}] $bus_y0
-rect metal3 $centre_x $sense_y0 $width $sense_y1
+lassign [dict get $level_y [dict get $track_levels VLAD]] bus_y0 bus_y1
+rect metal3 [expr {$sense_x - 0.5}] $bus_y1 [expr {$sense_x + 0.5}] $sense_y1
+rect metal3 [expr {$sense_x - 0.5}] $sense_y0 $width $sense_y1
 port_label VLAD metal3 [expr {$width - 1.0}] $sense_y0 $width $sense_y1
 
 # Drop every leg from its B head to its pin over the bottom dummy row
 puts "runlad_core: dropping the 14 legs to their pins"
+set drop_layers {metal1 metal2 metal3 metal4 metal5 metal6}
 dict for {leg slot} $slot_of_leg {
     set x [slot_x $slot]
-    set name [expr {$leg eq "TERM" ? "RTERMB" : "R[string index $leg 0][string index $leg 1]B"}]
-    set head_x [column_x [dict get $unit_column $name]]
+    set head_x [column_x [dict get $unit_column R${leg}B]]
 
-    # Stack the B head down to metal4
-    set pad [stack {metal1 metal2 metal3 metal4 metal5} [expr {$head_x - 5.0}] $band_h_y0 [expr {$head_x + 4.5}] $band_h_y1]
-    set ohm [expr {[dict get $pad via1] + [dict get $pad via2] + [dict get $pad via3]}]
+    # Stack the B head up to TopMetal1
+    set pad [stack $drop_layers [expr {$head_x - 4.5}] $band_h_y0 [expr {$head_x + 5.0}] $band_h_y1]
+    set ohm [stack_ohm $pad]
 
-    # Run the drop on metal4 and metal5
-    rect metal4 [expr {$x - $drop_half}] $pin_y0 [expr {$x + $drop_half}] $band_h_y1
-    rect metal5 [expr {$x - $drop_half}] $pin_y0 [expr {$x + $drop_half}] $band_h_y1
-    via via4 [expr {$x - $drop_half}] $pin_y0 [expr {$x + $drop_half}] $band_h_y1
-    set drop_length [expr {($band_h_y0 + $band_h_y1) / 2.0 - ($pin_y0 + $pin_y1) / 2.0}]
-    set ohm [expr {$ohm + [run_ohm {metal4 metal5} $drop_length [expr {2 * $drop_half}]]}]
+    # Run the drop on Metal4, Metal5 and TopMetal1, narrowed across channel B beside the A unit's stub
+    set narrow_x2 [expr {$x - 0.5}]
+    foreach layer {metal4 metal5 metal6} {
+        rect $layer [expr {$x - $drop_half}] $pin_y0 [expr {$x + $drop_half}] $channel_b_y0
+        rect $layer [expr {$x - $drop_half}] $channel_b_y0 $narrow_x2 $band_h_y1
+    }
+    set narrow_length [expr {($band_h_y0 + $band_h_y1) / 2.0 - $channel_b_y0}]
+    set wide_length [expr {$channel_b_y0 - ($pin_y0 + $pin_y1) / 2.0}]
+    set ohm [expr {$ohm + [run_ohm {metal4 metal5 metal6} $narrow_length [expr {$narrow_x2 - $x + $drop_half}]] +
+        [run_ohm {metal4 metal5 metal6} $wide_length [expr {2 * $drop_half}]]}]
 
-    # Stack the pin from metal1 to metal5, the leg cell meeting it on metal2
-    set pin [stack {metal1 metal2 metal3 metal4 metal5} [expr {$x - $pin_half}] $pin_y0 [expr {$x + $pin_half}] $pin_y1]
-    set ohm [expr {$ohm + [dict get $pin via2] + [dict get $pin via3]}]
+    # Stack the pin up to TopMetal1, the leg cell meeting it on Metal2
+    set pin [stack $drop_layers [expr {$x - $pin_half}] $pin_y0 [expr {$x + $pin_half}] $pin_y1]
+    set ohm [expr {$ohm + [stack_ohm [lrange $pin 2 end]]}]
     at [expr {$x - $pin_half}] $pin_y0 [expr {$x + $pin_half}] $pin_y1
     label LEG_$leg c metal2
     dict set leg_side $leg $ohm
 }
 
-# Add up each leg's series wiring from its pin to its node
-puts "runlad_core: adding up the wiring"
-foreach leg {T0 T1 T2 T3 T4 T5 T6 B5 B4 B3 B2 B1 B0 TERM} {
-    set a [expr {$leg eq "TERM" ? "RTERMA" : "R${leg}A"}]
-    set b [expr {$leg eq "TERM" ? "RTERMB" : "R${leg}B"}]
-    set slot [dict get $slot_of_leg $leg]
-    set name leg_[string tolower $leg]_ohm
-    charge $name [dict get $leg_side $leg]
-    charge $name [dict get $neck_bottom $b]
-    charge $name [dict get $neck_top $b]
-    charge $name [dict get $strap_ohm $slot]
-    charge $name [dict get $neck_top $a]
-    charge $name [dict get $neck_bottom $a]
-    charge $name [dict get $stub_ohm $a]
-    set track [dict get $lower_track $a]
-    if {$track eq "vlad"} {
-        set tap_x [column_x [dict get $unit_column $a]]
-        charge $name [run_ohm {metal2 metal3} [expr {$tap_x - $centre_x}] [expr {$bus_y1 - $bus_y0}]]
-    } elseif {$track eq "track2"} {
-        set node N[string index $leg 1]
-        charge $name [dict get $track2_ohm $node]
-        charge $name [dict get $crossing_ohm $node]
+# Add up each leg's wiring outside its mid-node run
+puts "runlad_core: adding up the wiring below the row"
+foreach leg $pair_legs {
+    set a R${leg}A
+    set b R${leg}B
+    set node [dict get $lower_node $a]
+    set ohm [expr {[dict get $leg_side $leg] + [dict get $neck_bottom $b] + [dict get $neck_top $b] +
+        [dict get $pad_ohm $b] + [dict get $pad_ohm $a] + [dict get $neck_top $a] + [dict get $neck_bottom $a] +
+        [dict get $stub_ohm $a] + [track_ohm $node [column_x [dict get $unit_column $a]]]}]
+
+    # Count the drop beside the bridges, and the level run, where the node comes down from above
+    if {$node eq "N5"} {
+        set ohm [expr {$ohm + [dict get $descent_ohm N5]}]
+    } elseif {$node ne "VLAD" && [dict exists $descent_ohm $node]} {
+        set bridge RBR[string index $node 1]
+        set ohm [expr {$ohm + [dict get $descent_ohm $node] + [dict get $jog_ohm $bridge]}]
     }
+    dict set outer_ohm $leg $ohm
 }
 
-# Add up the bridge from N5 through RBR5's wiring to the VLAD sense point
-set tap_x [column_x [dict get $unit_column RBR5]]
-charge bridge_ohm [run_ohm {metal1 metal2} [expr {$tap_x - [dict get $crossing_x N5]}] [expr {$strap_y1 - $strap_y0}]]
-charge bridge_ohm [dict get $neck_top RBR5]
+# Add up the bridge from N5 through RBR5, its drop and the VLAD bus to the sense point
+charge bridge_ohm [dict get $level_ohm RBR5]
 charge bridge_ohm [dict get $neck_bottom RBR5]
-charge bridge_ohm [dict get $stub_ohm RBR5]
-charge bridge_ohm [run_ohm {metal2 metal3} [expr {$tap_x - $centre_x}] [expr {$bus_y1 - $bus_y0}]]
+charge bridge_ohm [dict get $neck_top RBR5]
+charge bridge_ohm [dict get $jog_ohm RBR5]
+charge bridge_ohm [dict get $descent_ohm VLAD]
+charge bridge_ohm [track_ohm VLAD [dict get $landing_x VLAD]]
+
+# Join each pair's pads with a riser at each end and a track between them
+# Each layer nests its tracks, the shortest lowest, so no riser crosses a track
+# of its own layer. A track widens with its length, so that every leg's wiring
+# comes to the same total.
+puts "runlad_core: running the mid-node tracks on TopMetal1 and TopMetal2"
+set track_next [dict create metal6 $track_base metal7 $track_base]
+set track_space {metal6 2.0 metal7 5.0}
+
+# Give a mid-node run's resistance for a track of given width
+proc mid_ohm {layer y0 width length} {
+    global sheet riser_half pad_y1
+    global pad_half
+    set rise [expr {$y0 + $width / 2.0 - $pad_y1}]
+    set riser [run_ohm $layer $rise [expr {2 * $riser_half}]]
+    if {$layer eq "metal6"} {
+        set riser [expr {[run_ohm metal6 1.7 [expr {2 * $pad_half}]] + [run_ohm metal6 [expr {$rise - 1.7}] [expr {2 * $riser_half}]]}]
+    }
+    return [expr {2 * $riser + [run_ohm $layer $length $width]}]
+}
+
+for {set pair 13} {$pair >= 0} {incr pair -1} {
+    set leg [dict get $leg_of_pair $pair]
+    set layer [expr {$pair % 2 == 0 ? "metal7" : "metal6"}]
+    set y0 [dict get $track_next $layer]
+    set x1 [column_x $pair]
+    set x2 [column_x [expr {33 - $pair}]]
+    set length [expr {$x2 - $x1}]
+
+    # Size the track by bisection, its resistance falling as it widens
+    set need [expr {$leg_target_ohm - [dict get $outer_ohm $leg]}]
+    if {[mid_ohm $layer $y0 $track_max $length] >= $need} {
+        set track $track_max
+    } elseif {[mid_ohm $layer $y0 $track_min $length] <= $need} {
+        set track $track_min
+    } else {
+        set low $track_min
+        set high $track_max
+        for {set step 0} {$step < 40} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[mid_ohm $layer $y0 $middle $length] > $need} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set track [expr {ceil($high * 10.0) / 10.0}]
+    }
+
+    # Draw the track and its two risers
+    set y1 [expr {$y0 + $track}]
+    rect $layer [expr {$x1 - $riser_half}] $y0 [expr {$x2 + $riser_half}] $y1
+    foreach x [list $x1 $x2] {
+        if {$layer eq "metal6"} {
+            # Keep the riser at the pad's width until it clears the neighbours' TopMetal1 pads
+            rect metal6 [expr {$x - $pad_half}] $pad_y1 [expr {$x + $pad_half}] [expr {$pad_y1 + 1.7}]
+            rect metal6 [expr {$x - $riser_half}] [expr {$pad_y1 + 1.7}] [expr {$x + $riser_half}] $y1
+        } else {
+            rect metal7 [expr {$x - $riser_half}] $pad_y1 [expr {$x + $riser_half}] $y1
+        }
+    }
+    dict set track_next $layer [expr {$y1 + [dict get $track_space $layer]}]
+    set ohm [mid_ohm $layer $y0 $track $length]
+    charge leg_[string tolower $leg]_ohm [expr {[dict get $outer_ohm $leg] + $ohm}]
+    puts [format "runlad_core: %s mid node on %s, %.1f um long and %.1f um wide" $leg \
+        [dict get {metal6 TopMetal1 metal7 TopMetal2} $layer] $length $track]
+}
+set mid_top [expr {max([dict get $track_next metal6] - 2.0, [dict get $track_next metal7] - 5.0)}]
+set height [expr {max($top_dummy_y + $ring_half_length, $mid_top) + 2.0}]
+puts [format "runlad_core: %.1f um by %.1f um, active row at y = %.2f" $width $height $active_y]
 
 # Draw the tie grid of the leg row
 puts "runlad_core: drawing the leg row, its ties and rails"
@@ -500,10 +678,10 @@ for {set boundary 0} {$boundary <= 17} {incr boundary} {
         [expr {$x + $tie_width / 2.0}] $tie_top_y
 }
 
-# Place the leg cells in their legs' slots and the detector in the free slot P1
+# Place the leg cells in their legs' slots and the detector in the middle of the three free slots
 puts "runlad_core: placing 14 leg cells and dvdd_detect"
-set detector_slot [lsearch $slots P1]
-set crossing_slots [list [lsearch $slots P3] [lsearch $slots P2]]
+set detector_slot 8
+set crossing_slots {7 9}
 set cell_slots [dict create $detector_slot dvdd_detect]
 dict for {leg slot} $slot_of_leg {
     dict set cell_slots $slot [expr {[string match {B[0-4]} $leg] ? "leg_cell_4" : "leg_cell_8"}]
@@ -552,8 +730,8 @@ dict for {slot cell} $cell_slots {
     }
 }
 
-# Tie the grid to the VSS strap in the empty slot P2
-set vss_slot [lsearch $slots P2]
+# Tie the grid to the VSS strap in the empty slot 9
+set vss_slot 9
 set vss_x [slot_x $vss_slot]
 lassign [dict get $cell_straps VSS] y1 y2
 rect metal1 [expr {$vss_x - $leg_pitch / 2.0 - $tie_width / 2.0}] [expr {$slot_y0 + $y1}] \
@@ -607,7 +785,7 @@ if {$vss_x + 5.0 > $cap_x1} {
     error "the VSS tab at x = $vss_x misses the capacitor"
 }
 
-# Tie the bottom plates to the VSS strap in slot P2, under the DVDD and DVOK straps on Metal4
+# Tie the bottom plates to the VSS strap in slot 9, under the DVDD and DVOK straps on Metal4
 rect metal5 [expr {$vss_x - 5.0}] $cap_y0 [expr {$vss_x + 5.0}] [expr {$slot_y0 + 1.0}]
 rect metal4 [expr {$vss_x - 5.0}] [expr {$slot_y0 - 2.0}] [expr {$vss_x + 5.0}] [expr {$vss_y0 + 2.0}]
 via via4 [expr {$vss_x - 5.0}] [expr {$slot_y0 - 2.0}] [expr {$vss_x + 5.0}] [expr {$slot_y0 + 1.0}]
@@ -615,7 +793,7 @@ set feed_x [lindex $strips [expr {($cap_count - 1) / 2}]]
 port_label VREFB metal7 [expr {$feed_x - $strip_half}] $cap_y0 [expr {$feed_x + $strip_half}] [expr {$cap_y0 + 2.0}]
 
 # Join the strips on a TopMetal2 feed over the capacitor's upper edge, out to both crossing slots
-set feed_x1 [expr {[slot_x [lindex $crossing_slots 0]] - $crossing_half - 3.0}]
+set feed_x1 [expr {min([slot_x [lindex $crossing_slots 0]] - $crossing_half - 3.0, [lindex $strips 0] - $strip_half)}]
 set feed_x2 [expr {[lindex $strips end] + $strip_half}]
 rect metal7 $feed_x1 $feed_y0 $feed_x2 $feed_y1
 
