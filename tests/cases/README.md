@@ -19,3 +19,16 @@ A glitch record has fourteen columns, as the glitch bench writes them: time, VOU
 | `glitch_vrefb_load_edge.txt` | a 500 pV s dip at a load edge, 100 pV s at the change | 100 pV s |
 
 The peak of a VREFB kick of area A is A / (20 ns e), and the sampled CLK crosses half its swing 0.5 ns before each edge, so every leg delay reads 0.5 ns long.
+
+`tests/gradient.test` writes the unit tables of the gradient bench here too, as `units_*.txt`. Each holds the 34 ladder units 12.5 um apart in one row at y = 400 um, with the lengths of the unit table.
+
+| Table | Holds | Expected |
+|---|---|---|
+| `units_full.txt` | every unit | 34 units read back |
+| `units_garbled.txt` | a length of `9x5.64` | error |
+| `units_short.txt` | 33 units | error |
+| `units_twice.txt` | RT0A twice | error |
+| `units_scale.txt` | every unit, with RT0A scaled by 1.01 and RB4B by 0.99 in the test | 96.96 and 94.3173 um |
+| `units_length.txt` | RT1B drawn 59.58 um long, the netlist 95.64 um | error |
+
+The extracted netlists of the same tests are built in memory, with the units in reverse order and a dummy at each end.
