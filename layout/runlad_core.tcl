@@ -46,7 +46,7 @@ set n5_half 6.5
 # Each node runs on its own level above the row: a jog (level 0) or a strap (levels 1 and 2)
 set descents {VLAD {15.5 0} N4 {14.5 1} N2 {17.5 2} N0 {18.5 0}}
 
-# Stack the node tracks below the row, VLAD nearest to it
+# Stack the node tracks below the row, N5 and N0 nearest to it
 set track_levels {N5 0 N0 0 VLAD 1 N4 2 N3 3 N2 4 N1 5}
 set level_heights {0 10.0 1 24.0 2 14.0 3 14.0 4 14.0 5 14.0}
 
@@ -399,7 +399,6 @@ set bridge_of_node {}
 dict for {name nodes} $bridge_nodes {
     dict lappend bridge_of_node [lindex $nodes 0] $name
 }
-set landing_y {}
 dict for {node place} $descents {
     lassign $place gap level
     lassign [dict get $bridge_level_y $level] level_y0 level_y1
@@ -497,10 +496,13 @@ set length [expr {($band_h_y0 + $band_h_y1) / 2.0 - ($track_y0 + $track_y1) / 2.
 set ohm [expr {[stack_ohm $strap] + [run_ohm {metal1 metal4 metal5 metal6} $length [expr {2 * $n5_half}]] + [stack_ohm $land]}]
 dict set descent_ohm N5 $ohm
 dict set landing_x N5 $n5_x
-dict set level_ohm RBR5 [run_ohm {metal1 metal2 metal3 metal4 metal5} [expr {$n5_x - [column_x [dict get $unit_column RBR5]]}] \
+set n5_strap_ohm [run_ohm {metal1 metal2 metal3 metal4 metal5} [expr {$n5_x - [column_x [dict get $unit_column RBR5]]}] \
     [expr {$band_h_y1 - $band_h_y0}]]
+
+# Place the VLAD sense tap between the N5 run and the N2 drop
 set sense_x [expr {($n5_x + $n5_half + [dict get $landing_x N2] - $descent_half) / 2.0}]
 
+# Add the drops to the tracks that they land on
 dict for {node x} $landing_x {
     set half [expr {$node eq "N5" ? $n5_half : $descent_half}]
     dict lappend members $node [expr {$x - $half}] [expr {$x + $half}]
@@ -514,7 +516,7 @@ dict for {node edges} $members {
 
 # Give the track run from a point to the node's own bridge toward VLAD, or to the sense point on VLAD
 proc track_ohm {node x} {
-    global track_levels level_y unit_column bridge_nodes landing_x sense_x
+    global track_levels level_y unit_column landing_x sense_x
     if {$node eq "VLAD"} {
         set to $sense_x
     } elseif {[dict exists $landing_x $node]} {
@@ -588,7 +590,7 @@ foreach leg $pair_legs {
 }
 
 # Add up the bridge from N5 through RBR5, its drop and the VLAD bus to the sense point
-charge bridge_ohm [dict get $level_ohm RBR5]
+charge bridge_ohm $n5_strap_ohm
 charge bridge_ohm [dict get $neck_bottom RBR5]
 charge bridge_ohm [dict get $neck_top RBR5]
 charge bridge_ohm [dict get $jog_ohm RBR5]
@@ -605,8 +607,7 @@ set track_space {metal6 2.0 metal7 5.0}
 
 # Give a mid-node run's resistance for a track of given width
 proc mid_ohm {layer y0 width length} {
-    global sheet riser_half pad_y1
-    global pad_half
+    global riser_half pad_half pad_y1
     set rise [expr {$y0 + $width / 2.0 - $pad_y1}]
     set riser [run_ohm $layer $rise [expr {2 * $riser_half}]]
     if {$layer eq "metal6"} {
