@@ -226,4 +226,14 @@ The results below come from one `signoff run signoff/runlad_core.toml -j 2 --out
 
 The core measures 301,710 um2 (the `runlad_core.area_um2` figure of that run). Its picture, `doc/runlad_core.png`, is drawn by `make layout-picture` from the same GDS.
 
+The converter's linearity rows were run on the same extracted core with `signoff sim signoff/runlad.toml linearity --corner tt,slow,fast -j 2 --out build/lin_mc` (63 runs, 28.5 minutes of CPU), with the buffers and bias as schematic.
+
+| Corner | DNL, nominal | DNL, worst of 20 samples | INL, nominal | INL, worst of 20 samples |
+|---|---|---|---|---|
+| tt | 0.0046 LSB | 0.185 LSB (sample 12) | 0.0155 LSB | 0.210 LSB (sample 12) |
+| slow | 0.0251 LSB | 0.206 LSB (sample 12) | 0.0438 LSB | 0.218 LSB (sample 19) |
+| fast | 0.0317 LSB | 0.202 LSB (sample 11) | 0.0600 LSB | 0.231 LSB (sample 12) |
+
+Every row holds (DNL 0.5 LSB, INL 1 LSB, the INL stretch 0.5 LSB). The nominal figures equal those of the first drawn array to the printed digit. The samples differ from that array's (0.183 LSB of DNL and 0.178 LSB of INL at worst), because the extracted devices come in another order, so each seeded draw falls on another device.
+
 The converter's own configuration, `signoff/runlad.toml`, simulates its converter benches on the same extracted core, so DNL, INL, their mismatch samples, the glitch and the supply sequences there come from the drawn core. Only the switch-leg bench keeps the switch array's schematic, since it forces currents into the leg ends, which lie inside the core. That bench adds the array's estimated wire loads itself.
