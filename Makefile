@@ -89,7 +89,7 @@ endef
 $(foreach bench,$(CROSSING_BENCHES) function,$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_run,$(bench),$(crossing)))))
 
 # Own tests, then sign-off on every configuration
-check: meas-test generated-test model-test signoff
+check: meas-test generated-test model-test flow-test gradient-test signoff
 
 meas-test:
 	tclsh tests/meas.test
@@ -127,3 +127,4 @@ clean:
 
 include flow/decoder.mk
 include model/model.mk
+include benches/gradient.mk

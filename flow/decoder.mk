@@ -30,5 +30,3 @@ $(DECODER_STAMP): $(DECODER_NETLIST)
 # Tests of the flow's report counts
 flow-test:
 	tclsh tests/flow.test
-
-check: flow-test

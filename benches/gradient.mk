@@ -1,0 +1,6 @@
+# Gradient bench tests
+
+.PHONY: gradient-test
+
+gradient-test:
+	tclsh tests/gradient.test
