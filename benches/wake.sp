@@ -42,7 +42,9 @@ XCVLAD VLAD 0 cparasitic C=60f ; VLAD route to the output buffer, about 300 um
 .ic v(xcore.xswitch_xb5_shift)={vdd} v(xcore.xswitch_xb5_shift_b)=0
 .ic v(xcore.xswitch_xterm_shift)={vdd} v(xcore.xswitch_xterm_shift_b)=0
 
-.option method=gear reltol=1e-4
+* Tighten the charge and current tolerances, without which the mirrored array's extracted core
+* stopped at typical with "timestep too small" on VREFB as the detector released the legs
+.option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13
 .control
 save v(vlad) v(vrefb) v(vrefsrc) v(dvdd) v(xcore.xswitch_dvok)
 tran 1u 1.1m
