@@ -57,3 +57,15 @@ The glitch row now runs on the extracted core (`make signoff` on commit 48502e4,
 | fast | 445.6 | 686.7 | 19.1 | 451.2 |
 
 The schematic figures at slow and fast are from the clean-clone CI run of commit 397fcc3, and the one at tt from `signoff sim` on commit 0d0b88e. The VREFB lobe is most of the impulse at every corner, so the reference impedance at tens of MHz stays the first thing to cut, ahead of the leg timing.
+
+## Skew on the extracted core
+
+The glitch bench prints the rising against falling skew of its own record (`skew_opposite_ns`), the largest time between LEG_T3's crossing of VREFB/2 and any bit leg's crossing, over its two midscale changes. On the mirrored array's extracted core it reads far more than the switch-leg bench does on the schematic, because the leg row's wiring capacitance loads the slow pull-up path more than the pull-down path (`make signoff` on commit 328ac5b).
+
+| Corner | Switch-leg bench, schematic (ns) | Glitch bench, extracted, 255 to 256 (ns) | Glitch bench, extracted, 256 to 255 (ns) | Glitch, extracted (pV s) |
+|---|---|---|---|---|
+| tt | 1.13 | 2.86 | 3.00 | 612.9 |
+| slow | 0.88 | 2.40 | 2.56 | 569.2 |
+| fast | 1.45 | 3.36 | 3.50 | 676.6 |
+
+On 255 to 256 the thermometer leg rises late, and on 256 to 255 the bit legs rise late, so both directions show the same lag of the rising leg.
