@@ -9,7 +9,7 @@ BENCH_LEAVES = refbuf outbuf bias
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-picture check meas-test generated-test signoff function supply-ramp crossings crossing-runs clean
+.PHONY: all netlists layout layout-picture datasheet check meas-test generated-test signoff function supply-ramp crossings crossing-runs clean
 
 all: function
 
@@ -121,6 +121,11 @@ signoff: netlists layout
 		cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
 	done; \
 	exit $$status
+
+# Datasheet plots from the records of the last make signoff
+DATASHEET_RUN ?= $(BUILD)/signoff/runlad/spec
+datasheet:
+	tclsh doc/datasheet_plots.tcl $(DATASHEET_RUN) doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,8 @@
 # Usage: tclsh doc/datasheet_plots.tcl RUN_DIR OUT_DIR
 # RUN_DIR is the spec folder of one sign-off run of signoff/runlad.toml
 # (build/signoff/runlad/spec after make signoff). Each plot is drawn by
-# gnuplot from the records that the benches wrote in their run folders.
+# gnuplot from the records that the benches wrote in their run folders, and
+# the data files gnuplot reads are kept in build/datasheet.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas runlad_meas.tcl]
@@ -16,8 +17,8 @@ if {$run_dir eq "" || $out_dir eq ""} {
 if {[auto_execok gnuplot] eq ""} {
     error "gnuplot is missing"
 }
-set work [file join $out_dir data]
-file mkdir $work
+set work [file join $root build datasheet]
+file mkdir $work $out_dir
 set corners {tt slow fast}
 set vref 1.2
 set lsb [expr {$vref / 512.0}]
@@ -99,7 +100,7 @@ foreach corner $corners {
     set shifted {}
     foreach row $rows {
         lassign $row t voltage
-        if {$t >= $edge - 0.2e-6 && $t <= $edge + 2e-6} {
+        if {$t >= $edge - 0.2e-6 && $t <= $edge + 1e-6} {
             lappend shifted [list [expr {($t - $edge) * 1e6}] $voltage]
         }
     }
@@ -117,7 +118,7 @@ set panels {
     supply_dvdd_dip {DVDD dip to 0.5 V for 1 us}
     supply_brownout {AVDD brown-out to 1.0 V for 10 us}
 }
-set script "set multiplot layout 2,2\nset xlabel 'time (us)'\nset ylabel 'V'\nset key top left"
+set script "set multiplot layout 2,2\nset xlabel 'time (us)'\nset ylabel 'V'\nset yrange \[-0.5:4.5\]\nset key top right horizontal"
 foreach {bench title} $panels {
     set rows {}
     foreach row [::meas::read_record [record $bench slow sequence.dat] 4] {

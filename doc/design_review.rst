@@ -74,7 +74,7 @@ First review
      - The model takes an offset per corner, but only typical measured one.
      - moderate
      - The model's characterisation measures VOUT - VLAD at codes 64 and 511 at each corner.
-     - Not built yet (``model``).
+     - The ``model`` bench fits the gain error and offset from VOUT and VLAD at codes 64 and 511 at every corner (offset -0.069, -0.072 and -0.124 mV at tt, slow and fast), and ``model_agreement`` holds the model at slow and fast as at tt (0.0134 and 0.0135 LSB).
    * - 13
      - A glitch figure that counts only area outside the band between levels reads a 44 pV s glitch as 3.4 pV s.
      - moderate
@@ -171,3 +171,41 @@ Review after the first build
      - moderate
      - The script prints its wire resistances, tie distance and wide-line spacing, and a command bench holds them as rows.
      - The ``wiring`` command bench of signoff/runlad_core.toml holds the script's printed figures. The planted fault ``core_narrow_strap`` (a strap drawn 0.6 um instead of 6 um) fails ``leg_wiring``.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - Each 2R leg's two units stood side by side in a slot of their own, so the legs' centroids spread over 350 um, and a sheet gradient of 1% per mm along the row gave 0.21 LSB of DNL that no mismatch sample sees.
+     - serious
+     - One row with each leg's two units mirrored about the centre, the N5 and N4 bridges in the two centre columns and the other bridges beside them. The mid-node wires run on TopMetal1 and TopMetal2 tracks widened with their length, so each leg keeps its wiring.
+     - The layout script prints every element's centroid offset (every leg at 0 um, the bridges at 6.25 to 31.25 um). The ``gradient`` bench of signoff/runlad_core.toml scales every extracted unit by 1% per mm at its drawn centre along x and y: 0.0066 LSB against the row ``gradient_dnl`` (0.02 LSB, tt), and 0.2017 LSB on the old slot order (design note array_gradient). DRC, LVS, the wiring rows (1.507 ohm worst leg, 0.011 ohm spread), the extracted DNL row and the planted strap fault hold (``make signoff`` on commit 328ac5b, SIGNOFF PASS).
+   * - 26
+     - A model parameter file made only by ``make model`` goes stale silently: 1 mV on VREFB moves VOUT at 511 by 0.43 LSB and model_agreement still passes. The check's codes added to 30, and 64 J is a weight code.
+     - serious
+     - The ``model`` bench characterises and checks in one run at each corner, runs the model with the fresh set and compares that set with the committed file. 32 check codes, none a weight code.
+     - Rows ``model_agreement`` (0.0038 to 0.0135 LSB), ``model_settling`` (0.0017 us at worst), ``model_drift_levels`` and ``model_drift_timing`` at every corner. The planted slip ``fault_model`` (one thermometer leg 0.72 um longer in schematic and layout) reads a level drift of 0.178 LSB at tt and must fail ``model_drift_levels``.
+   * - 27
+     - The model kept a code that the silicon loses (DVDD at 0 V with RST_N high), read unknown outputs as 0 at time 0 without a reset, and left VOUT at the old code after an asynchronous reset with CLK stopped.
+     - serious
+     - A code-valid state, cleared at time 0 and when DVDD falls below 0.5 V and set by RST_N low with DVDD above 0.8 V, with VOUT at full scale and one error while it is clear. The dynamics start on any change of THERM or BIN.
+     - ``tests/model.test`` (no reset, a DVDD dip to 0.4 V and an unknown code each raise one error with VOUT at full scale, a dip to 0.6 V keeps the code, Icarus and Verilator agree within 1 uV). The ``logic`` bench's lost-code case (DVDD at 0 V for 100 us with RST_N high) and missing-reset case each raise the model's error count by one, with 0 failures in 63,290 checks.
+   * - 28
+     - CI would pass 30 minutes: the CI table left out running benches and faults, the supply bench's single transient of 42 codes ran 17 minutes, and the model, logic, flow and gradient benches add about 25 CPU minutes.
+     - serious
+     - The supply bench finds its worst code by DC operating points with the linearity bench's presets and takes the current from one transient there. The code lines step in 1 ps, the function bench holds each code 1.5 us, the decoder slip is built from the RTL alone, and the table is recosted from measured times.
+     - The supply bench takes 1.5 minutes (0.531 mA at code 235, 0.532 mA at DC). The bench times and the clean-clone CI time are in the README (design note ci_time_code_steps).
+   * - 29
+     - The stock flow re-synthesised the decoder, mapped the set flop with an inverter after it and buffered every port, so the routed and timed netlist was not the one the converter's benches simulate.
+     - serious
+     - The flow places and routes the project's mapped netlist (SYNTH_NETLIST_FILES) with DONT_BUFFER_PORTS = 1, checks that every routed output comes from a flop, and the benches simulate the routed netlist.
+     - The ``flow`` bench checks the outputs and the build stamp, and prints setup slack 7.81 ns, hold slack 0.19 ns and 0 violations. ``decoder.spice`` is written from the routed netlist, on which the function bench reads 0.047 to 0.178 LSB at the three corners.
