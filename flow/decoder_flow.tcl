@@ -15,7 +15,7 @@ set corners {slow fast}
 
 # Files whose content the routed decoder depends on
 set sources {
-    rtl/decoder.sv flow/decoder_synth.tcl flow/decoder_checks.tcl flow/stdcell_stubs.tcl
+    rtl/decoder.sv flow/decoder_kit.tcl flow/decoder_synth.tcl flow/decoder_checks.tcl flow/stdcell_stubs.tcl
     flow/decoder_setflop_map.v flow/decoder_config.mk flow/decoder.sdc flow/decoder_flow.tcl
     flow/decoder_sta.tcl flow/decoder_spice.tcl
 }

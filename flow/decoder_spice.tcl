@@ -1,35 +1,14 @@
 # Routed decoder to a SPICE subcircuit
 
-# Locate the project, the kit and the build folder
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {![info exists ::env(PDK_ROOT)]} {
-    error "PDK_ROOT is not set"
-}
+# Set up the kit, the checks and the cell stubs
+source [file join [file dirname [info script]] decoder_kit.tcl]
 if {![info exists ::env(ROUTED_NETLIST)]} {
     error "ROUTED_NETLIST is not set"
 }
-set build build
-if {[info exists ::env(BUILD)]} {
-    set build $::env(BUILD)
-}
-set out [file join $root $build decoder]
 set routed [file normalize $::env(ROUTED_NETLIST)]
-set stdcell $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-set liberty $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set cells_spice $stdcell/spice/sg13g2_stdcell.spice
-foreach path [list $liberty $cells_spice $routed] {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
+if {![file readable $routed]} {
+    error "missing file $routed"
 }
-file mkdir $out
-
-# Netlist checks
-source [file join $root flow decoder_checks.tcl]
-
-# Make the standard-cell stubs
-source [file join $root flow stdcell_stubs.tcl]
-write_stdcell_stubs $cells_spice $liberty [file join $out stdcell_stubs.v]
 
 # Read the routed netlist
 puts "reading $routed"
