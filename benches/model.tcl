@@ -17,8 +17,8 @@ set vrefin $env(SIGNOFF_VREFIN)
 set lsb [expr {$vrefin / 512.0}]
 set committed [file join $root model runlad_params.svh]
 
-# Run a committed deck in the run folder with the corner's header and cells after its title
-proc run_deck {name} {
+# Start a committed deck in the run folder, with the corner's header and cells after its title
+proc start_deck {name} {
     global root dir corner env
     set channel [open [file join $root benches $name.sp]]
     set lines [split [read $channel] \n]
@@ -30,8 +30,14 @@ proc run_deck {name} {
     close $channel
 
     puts "model bench: running $name.sp at $corner"
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+    return [list $name [clock milliseconds] [open [list |sh -c "ngspice -b $name.sp > $name.log 2>&1"] r]]
+}
+
+# Wait for a deck and check that it showed the converter alive
+proc finish_deck {run} {
+    global dir
+    lassign $run name start pipe
+    if {[catch {close $pipe} message]} {
         error "ngspice failed on $name.sp: $message (see $name.log)"
     }
     set channel [open [file join $dir $name.log]]
@@ -103,8 +109,18 @@ proc main {} {
 
     # Simulate the transistors
     write_sweep_codes [file join $dir model_codes.spice]
-    run_deck model_points
-    run_deck model_step
+
+    # Run the DC points and the step side by side, each ngspice on one thread, so that the
+    # bench takes the longer of the two rather than their sum; wait for both before failing
+    set failure {}
+    foreach run [list [start_deck model_points] [start_deck model_step]] {
+        if {[catch {finish_deck $run} message] && $failure eq {}} {
+            set failure $message
+        }
+    }
+    if {$failure ne {}} {
+        error $failure
+    }
 
     # Fit this corner's parameter set
     set levels [::fit::read_levels points.dat outputs.dat]

@@ -151,6 +151,11 @@ foreach step 0 127 126 128 255 205 256 281 383 384 511 469
       end
     end
   end
+
+* Leave the code loop at the first loop without a valid margin, since the bench then prints no figure
+  if $failures ne 0
+    break
+  end
   destroy all
 end
 if $failures eq 0
