@@ -101,7 +101,7 @@ You need the machine's EDA tools (ngspice, xschem, Yosys, Magic, KLayout, OpenRO
 
 `.ci/run` installs the Debian packages it uses, builds everything from source and calls `make check`, which runs the two sign-off configurations side by side, then prints `signoff/pending` and its own time. The clean-clone CI time and the run time of each bench are given under "CI time" below.
 
-The simulations run on KLU with 1 Tohm from every node to ground, because the extracted core's coupling capacitance made SPARSE's DC sweeps about five times slower (design note extracted_core_solver). The bench code lines step in 1 ps, and the supply bench finds its worst code by DC operating points, which together cut about 25 CPU minutes (design note ci_time_code_steps).
+The simulations run on KLU with 1 Tohm from every node to ground, because the extracted core's coupling capacitance made SPARSE's DC sweeps about five times slower (design note extracted_core_solver). The bench code lines step in 1 ps, and the supply bench finds its worst code by DC operating points, which together cut about 20 CPU minutes against the runs of commit 48502e4 (design note ci_time_code_steps).
 
 ### CI time
 
