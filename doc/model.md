@@ -117,3 +117,13 @@ Each corner's bench run took about 2.2 to 2.4 CPU minutes on one thread: 46 to 5
 - Codes below 64 are modelled from the same buffer fit and the floor. The output buffer is specified from code 64 up.
 - The model bench does not measure the supply thresholds. 0.8 V is the detector's threshold and 0.5 V the dip through which the decoder kept its code (Supply sequences). 2.9 V lies below the specification's supply range and was not measured on the circuit.
 - The time from a supply's return to a settled output is modelled as an ordinary step, not as the bias start-up.
+
+## Full linearity over mismatch
+
+`make linearity-mc` takes the mismatch draws that CI can't afford. It runs the `linearity` bench on 300 mismatch samples at one corner (`MC_CORNER`, default tt) with a seed of its own (`MC_SEED`, default 7, a series that sign-off never draws), then puts each sample's 56 segment weights into the corner's parameter set and runs the model in Icarus at all 512 codes (`model/linearity_mc.tcl`). DNL and INL come from the model's VOUT with the endpoint fit over codes 16 to 511. Because the model's levels are the superposed weights, its DNL and INL equal those that the `linearity` bench's measurement prints for the same sample, which the run shows to the fifth digit.
+
+| Corner | Seed | Samples | DNL worst | DNL mean, sigma | DNL 99th percentile | INL worst | INL mean, sigma | INL 99th percentile |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 300 | 0.243 LSB | 0.098, 0.032 LSB | 0.179 LSB | 0.280 LSB | 0.104, 0.034 LSB | 0.196 LSB |
+
+The run is `make linearity-mc` on commit e5d36c4 (extracted core of the mirrored array, buffers and bias from their schematics, 23.5 minutes on 8 cores, 178 CPU minutes). The worst sample of both figures is the same draw, against 0.5 and 1 LSB (0.5 LSB for the stretch row of INL). The slow and fast corners were not run this way; their 20 samples in sign-off read 0.206 and 0.202 LSB of DNL at worst.
