@@ -209,3 +209,21 @@ Review of the drawn core
      - serious
      - The flow places and routes the project's mapped netlist (SYNTH_NETLIST_FILES) with DONT_BUFFER_PORTS = 1, checks that every routed output comes from a flop, and the benches simulate the routed netlist.
      - The ``flow`` bench checks the outputs and the build stamp, and prints setup slack 7.81 ns, hold slack 0.19 ns and 0 violations. ``decoder.spice`` is written from the routed netlist, on which the function bench reads 0.047 to 0.178 LSB at the three corners.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - A joint or DVDD-first power-up lifts VOUT above code 64's level, which the datasheet denied, and the model takes no reset held low from its declaration.
+     - moderate
+     - Datasheet, supply-sequence and model guides narrowed.
+     - ``supply_dvdd_first`` (slow, 203.4 LSB, no row).

@@ -174,7 +174,7 @@ module runlad_model #(parameter string CORNER = "tt", parameter real TSTEP = 10.
         end
     endtask
 
-    // Report a lost or unknown code at a TSTEP, not at once, so that a reset given at time 0 is seen first
+    // Report a lost or unknown code at a TSTEP, not at once, so that a reset given within the first TSTEP is seen first
     task automatic check_code();
         bit up, lost;
         if (ready) begin

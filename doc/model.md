@@ -47,7 +47,7 @@ verilator --binary -j 1 -Imodel tests/model_test.vlt rtl/decoder.sv model/runlad
 | THERM or BIN unknown (Icarus only) | full scale | one error, at the next TSTEP |
 | otherwise | the code's level | none |
 
-The silicon's flops wake at any code when the logic supply has been lost, which is why a lost code gives full scale and an error, not the old level. Verilator is two-state, so an unknown code can only be caught in Icarus. The error of a lost code is reported at the next TSTEP rather than at once, so that a reset given at time 0 is seen first.
+The silicon's flops wake at any code when the logic supply has been lost, which is why a lost code gives full scale and an error, not the old level. Verilator is two-state, so an unknown code can only be caught in Icarus. The error of a lost code is reported at the next TSTEP rather than at once, so that a reset given within the first TSTEP is seen first. The model takes the reset as the decoder's RTL does, on a falling edge of RST_N or on a rising CLK edge while RST_N is low, so drive RST_N low after time 0 (for example `initial #1 rst_n = 1'b0;`) and not from its declaration, which leaves THERM and BIN unknown and VOUT at full scale until such a CLK edge.
 
 VOUT is updated every TSTEP and at every change of a supply, VREFIN, RST_N or the decoder's outputs. Between updates it holds its value, and each update computes it exactly from the equations above.
 
