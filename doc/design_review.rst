@@ -223,7 +223,7 @@ Review of the documents
      - Fix
      - Test or run
    * - 30
-     - A joint or DVDD-first power-up lifts VOUT above code 64's level, which the datasheet denied, and the model takes no reset held low from its declaration.
+     - A joint or DVDD-first power-up lifts VOUT above code 64, which the datasheet denied, and the model takes no reset held low from its declaration.
      - moderate
-     - Datasheet, supply-sequence and model guides narrowed.
-     - ``supply_dvdd_first`` (slow, 203.4 LSB, no row).
+     - Datasheet and guides narrowed.
+     - ``supply_dvdd_first`` at slow, extracted, .ci/run of f7bc71f (203.5 LSB).

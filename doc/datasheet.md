@@ -131,7 +131,7 @@ Only the full-scale step is characterised on transistors, so treat the model's s
 
 **Reset order.** Hold RST_N low while DVDD ramps and release it once DVDD is within its range. The decoder's flip-flops can wake at any code, and while DVDD is below about 0.8 V the DVDD-present detector holds every leg down, so VOUT stays at its floor until a reset sets code 64. A DVDD dip to 0.5 V for 1 us keeps the loaded code. A longer or deeper loss of DVDD needs a new reset, because the flops then hold an unknown code.
 
-**Supplies.** The supplies may come up in either order, but VOUT stays at or below code 64's level through power-up only when AVDD is up before DVDD ramps. When DVDD comes up first, or with AVDD, VOUT rises above code 64's level while the supplies are below their ranges (203.4 LSB in the DVDD-first bench at slow, schematic), so bring AVDD up first where the regulator must not see that step. The sequences below were simulated on the extracted core at slow, with every level-shifter latch woken in the pull-up state (the worst case), and each met its row: VOUT stays at or below code 64's level while AVDD ramps first (8.0 LSB) and while DVDD is absent for 50 us (0.6 LSB), the code after reset is within 0.05 LSB, a DVDD dip to 0.5 V leaves VOUT at the floor (3.6 to 4.8 LSB) and then at the loaded code, and after a 10 us AVDD brown-out to 1.0 V the bias and VREFB restart within 0.12 us.
+**Supplies.** The supplies may come up in either order, but VOUT stays at or below code 64's level through power-up only when AVDD is up before DVDD ramps. When DVDD comes up first, or with AVDD, VOUT rises above code 64's level while the supplies are below their ranges (203.5 LSB in the `supply_dvdd_first` bench at slow, extracted core, from `.ci/run` on commit f7bc71f), so bring AVDD up first where the regulator must not see that step. The sequences below were simulated on the extracted core at slow, with every level-shifter latch woken in the pull-up state (the worst case), and each met its row: VOUT stays at or below code 64's level while AVDD ramps first (8.0 LSB) and while DVDD is absent for 50 us (0.6 LSB), the code after reset is within 0.05 LSB, a DVDD dip to 0.5 V leaves VOUT at the floor (3.6 to 4.8 LSB) and then at the loaded code, and after a 10 us AVDD brown-out to 1.0 V the bias and VREFB restart within 0.12 us.
 
 ![Supply sequences](plots/supply_sequences.png)
 

@@ -1,6 +1,6 @@
 # Supply sequences
 
-Runlad has two supplies that may come up in either order. The DVDD-present detector sits in the AVDD domain and, while DVDD is below about 0.8 V, it pulls every leg down and forces every level-shifter latch to its low state. VLAD then sits at 0 V and VOUT at its floor, whatever state the latches woke in. RST_N must be held low while DVDD ramps, so that the decoder drives code 64 by the time the detector lets the legs follow it. The bias cell's start-up branch restarts the beta multiplier when AVDD returns after a brown-out. Until the bias has started, the output buffer holds its gain node X high and its output low, so VOUT stays at its floor while AVDD ramps ahead of DVDD (design note "Output buffer: CC lifts VOUT when the first stage wakes"). VOUT stays at or below code 64's level through power-up only when AVDD is up before DVDD ramps. When DVDD comes up first, or with AVDD, VOUT rises above code 64's level while the supplies are below their ranges (203.4 LSB in the DVDD-first bench at slow, Results below).
+Runlad has two supplies that may come up in either order. The DVDD-present detector sits in the AVDD domain and, while DVDD is below about 0.8 V, it pulls every leg down and forces every level-shifter latch to its low state. VLAD then sits at 0 V and VOUT at its floor, whatever state the latches woke in. RST_N must be held low while DVDD ramps, so that the decoder drives code 64 by the time the detector lets the legs follow it. The bias cell's start-up branch restarts the beta multiplier when AVDD returns after a brown-out. Until the bias has started, the output buffer holds its gain node X high and its output low, so VOUT stays at its floor while AVDD ramps ahead of DVDD (design note "Output buffer: CC lifts VOUT when the first stage wakes"). VOUT stays at or below code 64's level through power-up only when AVDD is up before DVDD ramps. When DVDD comes up first, or with AVDD, VOUT rises above code 64's level while the supplies are below their ranges (203.5 LSB in the DVDD-first bench at slow on the extracted core, from `.ci/run` on commit f7bc71f, against 203.4 LSB on the schematic in the Results below).
 
 ## Benches
 
