@@ -61,7 +61,7 @@ test -s "$out/runlad_core.figures" || { echo "draw.sh: Magic wrote no figures" >
 test -s "$out/runlad_core_magic.gds" || { echo "draw.sh: Magic wrote no GDS" >&2; exit 1; }
 test -s "$out/runlad_core.units" || { echo "draw.sh: Magic wrote no unit centres" >&2; exit 1; }
 
-# Add EXTBlock and, when asked, draw the picture
+# Add EXTBlock, measure the tie distance and the spaces beside wide lines, and when asked draw the picture
 if [ -n "$picture" ]; then
     "$python" "$root/layout/finish_gds.py" "$out/runlad_core_magic.gds" "$out/runlad_core.gds" \
         "$picture" "$pdk/libs.tech/klayout/tech/sg13g2.lyp"

@@ -1,4 +1,4 @@
-"""Runlad core GDS finishing and picture."""
+"""Runlad core GDS finishing, the figures measured on it, and its picture."""
 
 import os
 import sys
@@ -12,6 +12,17 @@ EXTBLOCK = (111, 0)
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "TopMetal2": (134, 0)}
+
+# The kit's rules for the space beside a wide line: figure, layers, width and run that must be passed, in um
+WIDE_CLASSES = [
+    ("wide_space_metal1_um", ["Metal1"], 0.3, 1.0),  # M1.e
+    ("wide_space_metal2to5_um", ["Metal2", "Metal3", "Metal4", "Metal5"], 0.39, 1.0),  # Mn.e
+    ("wide10_space_metal_um", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 10.0, 10.0),  # M1.f, Mn.f
+    ("wide_space_topmetal2_um", ["TopMetal2"], 5.0, 50.0),  # TM2.bR
+]
+WIDE_SEARCH_UM = 10.0
 
 
 def add_extblock(layout):
@@ -57,6 +68,37 @@ def tie_distance(layout):
     return fine, nplus.count()
 
 
+def wide_spaces(layout):
+    """Give each class's smallest space in um beside a wide line, and where it lies.
+
+    A line is wide where it passes the class's width, so the part that an
+    opening by half that width keeps. Every pair of facing edges, one of them
+    on a wide part, whose projection on each other passes the run is measured,
+    over the merged metal of every placed cell. No edge shields another, so a
+    wide part's edge is measured also where an edge of its own polygon lies on it.
+    """
+    top = layout.top_cell()
+    dbu = layout.dbu
+    figures = []
+    for name, layers, wide, run in WIDE_CLASSES:
+        smallest = None
+        for layer in layers:
+            metal = db.Region(top.begin_shapes_rec(layout.layer(*METALS[layer]))).merged()
+            half = int(round(wide / 2 / dbu))
+            wide_part = metal.sized(-half).sized(half)
+            pairs = metal.separation_check(wide_part, int(round(WIDE_SEARCH_UM / dbu)), False,
+                                           db.Metrics.Euclidian, None, int(round(run / dbu)) + 1, None, False)
+            for pair in pairs.each():
+                space = pair.distance() * dbu
+                if smallest is None or space < smallest[0]:
+                    centre = pair.bbox().center()
+                    smallest = (space, layer, centre.x * dbu, centre.y * dbu)
+        if smallest is None:
+            raise SystemExit(f"finish_gds: no wide line of class {name} lies within {WIDE_SEARCH_UM} um of another")
+        figures.append((name, *smallest))
+    return figures
+
+
 def picture(gds, path, lyp):
     """Write a small PNG of the whole core."""
     view = lay.LayoutView()
@@ -77,11 +119,16 @@ def main():
     count = add_extblock(layout)
     print(f"finish_gds: EXTBlock over {count} rppd bodies")
 
-    # Add the tie distance, measured over every placed cell's own N+, to the script's figures
+    # Add the tie distance and the spaces beside wide lines, measured over every placed cell, to the script's figures
     distance, areas = tie_distance(layout)
     print(f"finish_gds: {areas} N+ areas, each within {distance:.1f} um of a substrate tie")
+    spaces = wide_spaces(layout)
+    for name, space, layer, x, y in spaces:
+        print(f"finish_gds: {name} {space:.3f} um on {layer} at ({x:.3f}, {y:.3f})")
     with open(os.path.join(os.path.dirname(target), "runlad_core.figures"), "a") as figures:
         figures.write(f"tie_distance_um = {distance:.4g}\n")
+        for name, space, layer, x, y in spaces:
+            figures.write(f"{name} = {space:.4g}\n")
     layout.write(target)
     print(f"finish_gds: wrote {target}")
     if len(sys.argv) > 4:

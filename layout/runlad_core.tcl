@@ -61,25 +61,21 @@ set via_between {
 }
 
 # Unit geometry of the kit's rppd with its guard ring, relative to the unit centre
-set ring_metal_inner 1.73
 set ring_metal_outer 1.89
 set head_half_width 1.23
 set ring_half_length [expr {$unit_length / 2.0 + 1.14}]
 
-set shapes {}
 set figures {}
 set ties {}
 
-# Paint one layer and record the shape
+# Paint one layer
 proc rect {layer x1 y1 x2 y2} {
-    global shapes
     set x1 [grid $x1]; set y1 [grid $y1]; set x2 [grid $x2]; set y2 [grid $y2]
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer rectangle $x1 $y1 $x2 $y2"
     }
     at $x1 $y1 $x2 $y2
     paint $layer
-    lappend shapes [list $layer $x1 $y1 $x2 $y2]
 }
 
 # Count the cuts that the GDS writer puts in a via area
@@ -159,23 +155,13 @@ proc charge {name ohm} {
     dict set figures $name [expr {[dict get $figures $name] + $ohm}]
 }
 
-# Place one rppd unit, centred, with its guard ring, and record its metal
+# Place one rppd unit, centred, with its guard ring
 proc unit {name x y length} {
-    global unit_width head_half_width ring_metal_inner ring_metal_outer shapes
+    global unit_width
     set half [expr {$length / 2.0}]
     at [expr {$x - 1.81}] [expr {$y - $half - 0.99}] [expr {$x - 1.81}] [expr {$y - $half - 0.99}]
     magic::gencell sg13g2::rppd $name w $unit_width l $length bar 0 guard 1 gtc 0 gbc 0 \
         full_metal 0 vias 0
-    foreach side {1 -1} {
-        lappend shapes [list metal1 [grid [expr {$x - $head_half_width}]] \
-            [grid [expr {$side > 0 ? $y + $half + 0.2 : $y - $half - 0.36}]] \
-            [grid [expr {$x + $head_half_width}]] \
-            [grid [expr {$side > 0 ? $y + $half + 0.36 : $y - $half - 0.2}]]]
-        lappend shapes [list metal1 [grid [expr {$x + $side * $ring_metal_inner - ($side < 0 ? 0.16 : 0)}]] \
-            [grid [expr {$y - $half - 0.73}]] \
-            [grid [expr {$x + $side * $ring_metal_inner + ($side > 0 ? 0.16 : 0)}]] \
-            [grid [expr {$y + $half + 0.73}]]]
-    }
 }
 
 # Short both heads of a dummy to its own guard ring
@@ -295,7 +281,10 @@ dict for {level height} $level_heights {
     dict set level_y $level [list [expr {$y - $height}] $y]
     set y [expr {$y - $height - 1.0}]
 }
-set channel_b_y0 [expr {$y + 1.0 - 0.5}]
+
+# End the legs' wide drops 1 um below the lowest track, where a 12 um stub lands
+# above a 22 um drop: beyond the 0.6 um that Mn.f asks of lines over 10 um wide
+set channel_b_y0 $y
 
 # Stack channel T above it: the pad band with the bridge levels, then the top dummies
 set pad_band [list [expr {$ring_top + 0.6}] [expr {$ring_top + 14.6}]]
@@ -827,50 +816,6 @@ foreach slot $crossing_slots end_slot {0 16} {
 dict set figures vrefb_rail_uv [expr {0.2e-3 * $worst * 1e6}]
 set far [expr {$width / 2.0}]
 dict set figures vss_rail_uv [expr {0.2e-3 * [run_ohm metal7 $far [expr {$vss_y1 - $vss_y0}]] * 1e6}]
-
-# Measure the smallest space beside a wide line in each of the kit's classes
-set classes {
-    wide_space_metal1_um {metal1} 0.3 1.0
-    wide_space_metal2to5_um {metal2 metal3 metal4 metal5} 0.39 1.0
-    wide10_space_metal_um {metal1 metal2 metal3 metal4 metal5} 10.0 10.0
-    wide_space_topmetal2_um {metal7} 5.0 50.0
-}
-foreach {name layers wide run} $classes {
-    set smallest ""
-    foreach layer $layers {
-        set boxes [lsort -real -index 1 [lmap shape $shapes {
-            if {[lindex $shape 0] ne $layer} continue
-            lrange $shape 1 end
-        }]]
-        set count [llength $boxes]
-        for {set i 0} {$i < $count} {incr i} {
-            lassign [lindex $boxes $i] ax1 ay1 ax2 ay2
-            set a_wide [expr {min($ax2 - $ax1, $ay2 - $ay1) > $wide}]
-            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                lassign [lindex $boxes $j] bx1 by1 bx2 by2
-                if {$bx1 - $ax2 > 20.0} break
-                if {!$a_wide && min($bx2 - $bx1, $by2 - $by1) <= $wide} continue
-                set gap_x [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-                set gap_y [expr {max($by1 - $ay2, $ay1 - $by2)}]
-                if {$gap_x <= 0 && $gap_y <= 0} continue
-                if {$gap_x > 0 && $gap_y > 0} continue
-                if {$gap_x > 0} {
-                    set overlap [expr {min($ay2, $by2) - max($ay1, $by1)}]
-                    set space $gap_x
-                } else {
-                    set overlap [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-                    set space $gap_y
-                }
-                if {$overlap <= $run} continue
-                if {$smallest eq "" || $space < $smallest} { set smallest $space }
-            }
-        }
-    }
-    if {$smallest eq ""} {
-        error "no wide line of class $name was found to measure"
-    }
-    dict set figures $name $smallest
-}
 
 # Write the figures
 set thermometer [lmap leg {0 1 2 3 4 5 6} {dict get $figures leg_t${leg}_ohm}]
