@@ -227,3 +227,21 @@ Review of the documents
      - moderate
      - Datasheet and guides narrowed.
      - ``supply_dvdd_first`` at slow, extracted, .ci/run of f7bc71f (203.5 LSB).
+
+Review of the core's spaces
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - Leg B1's 12 um stub stood 0.5 um above leg B4's 22 um drop over a 10.75 um run on Metal4 and Metal5 (Mn.f asks 0.6 um). The kit's shielded deck and the script's figure both passed it.
+     - serious
+     - The drops' wide part ends 1 um below the lowest track. The wide-line space figures are measured on the finished GDS without shielding.
+     - Row ``wide10_space_metal``, 0.75 um, ``signoff run signoff/runlad_core.toml`` on commit ee45795 (SIGNOFF PASS). The planted fault ``core_stub_over_drop`` reads 0.5 um and fails it (design note "Stub over a leg's wide drop").

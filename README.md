@@ -79,7 +79,7 @@ Every figure below comes from one `make signoff` in the project (both configurat
 
 The wake row (VLAD while DVDD ramps) stopped at tt in that run with "timestep too small", and its figures come from the clean-clone CI run of commit df37e3e, with the tighter tolerances of design note wake_timestep; every other figure of that CI run equals the table's. The worst function figure, at slow, is the output's distance from code 64 just before the first load; every loaded code reads within 0.13 LSB.
 
-The drawn core passes its own configuration, `signoff/runlad_core.toml`, in the same run: DRC clean and LVS matched on the core and each of its cells, the eleven wiring rows met, the gradient row met (0.0066 LSB against 0.02 LSB with a 1% per mm sheet gradient; 0.2017 LSB on the first drawn array), DNL on the extracted core 0.032 LSB at worst (fast), the planted narrow strap caught, and the verdict SIGNOFF PASS. The core measures 450 um by 670.5 um (301,707 um2, doc/core_layout.md).
+The drawn core passes its own configuration, `signoff/runlad_core.toml`, in the same run: DRC clean and LVS matched on the core and each of its cells, the eleven wiring rows met, the gradient row met (0.0066 LSB against 0.02 LSB with a 1% per mm sheet gradient; 0.2017 LSB on the first drawn array), DNL on the extracted core 0.032 LSB at worst (fast), the planted narrow strap caught, and the verdict SIGNOFF PASS. The core now measures 450 um by 670.6 um (301,752 um2, the bounding box of its GDS on commit ee45795, doc/core_layout.md), its legs' drops ending 1 um below the lowest node track.
 
 The glitch row is a stretch row and is not met. The two skew rows are missed after seven recorded attempts and stand in `signoff/pending` with their best figures; on the extracted core the glitch bench reads the rising against falling skew as 2.40 to 3.50 ns. The rows of the full sweep, its agreement with the segment weights, the VREFB current's peak, the switch leg, the supply sequences, the model's settling and drift, and the gradient are the project's own. Every open item stands in `signoff/pending`.
 

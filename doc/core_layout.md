@@ -37,18 +37,18 @@ Every leg's mid node is at the top of the row and its two ends at the bottom. Be
 
 ### Mid-node runs
 
-Each upper head rises on Metal1 to a pad, a stack of Metal1 to TopMetal1 (10 um by 14 um) for the odd pairs and up to TopMetal2 for the even ones. From each pad a riser of 18 um climbs to the pair's track, which runs across the row over the top dummies. The odd pairs run on TopMetal1 and the even ones on TopMetal2. On each layer the tracks are nested, the shortest lowest, so no riser crosses a track of its own layer. A track widens with its length, so that every leg's wiring comes to the same total of 1.5 ohm. The width is limited to 28 um, which keeps the metal below the slit width, and the bits reach that limit.
+Each upper head rises on Metal1 to a pad, a stack of Metal1 to TopMetal1 (10 um by 14 um) for the odd pairs and up to TopMetal2 for the even ones. From each pad a riser of 18 um climbs to the pair's track, which runs across the row over the top dummies. The odd pairs run on TopMetal1 and the even ones on TopMetal2. On each layer the tracks are nested, the shortest lowest, so no riser crosses a track of its own layer. A track widens with its length, so that every leg's wiring comes to the same total of 1.5 ohm. The width is limited to 28 um, which keeps the metal below the slit width, and T1 and the bits reach that limit. The widths below are those that the script printed in `make layout` on commit ee45795.
 
 | Leg | Layer | Track length | Track width |
 |---|---|---|---|
-| B5 | TopMetal1 | 87.5 um | 12.6 um |
-| T6 | TopMetal2 | 112.5 um | 3.9 um |
-| T5 | TopMetal1 | 137.5 um | 7.6 um |
-| T4 | TopMetal2 | 162.5 um | 6.8 um |
-| T3 | TopMetal1 | 187.5 um | 13.3 um |
-| T2 | TopMetal2 | 212.5 um | 11.6 um |
-| T1 | TopMetal1 | 237.5 um | 25.8 um |
-| T0 | TopMetal2 | 262.5 um | 22.2 um |
+| B5 | TopMetal1 | 87.5 um | 13.2 um |
+| T6 | TopMetal2 | 112.5 um | 3.7 um |
+| T5 | TopMetal1 | 137.5 um | 8.0 um |
+| T4 | TopMetal2 | 162.5 um | 6.4 um |
+| T3 | TopMetal1 | 187.5 um | 14.3 um |
+| T2 | TopMetal2 | 212.5 um | 10.8 um |
+| T1 | TopMetal1 | 237.5 um | 28 um |
+| T0 | TopMetal2 | 262.5 um | 19.7 um |
 | B4, B3, B2 | TopMetal1 | 287.5, 337.5 and 387.5 um | 28 um |
 | B1, TERM, B0 | TopMetal2 | 312.5, 362.5 and 412.5 um | 28 um |
 
@@ -60,27 +60,27 @@ The bridges alternate their ends so that VLAD, N4, N2 and N0 meet their bridges 
 
 ### Channel below the row
 
-The channel holds, from the row downwards, the B head pads, the VLAD sense line, and six levels of node tracks on Metal2 and Metal3. The tracks are N5 and N0 (10 um, sharing a level), the VLAD bus (24 um), then N4, N3, N2 and N1 (14 um each). Every A unit and every bridge that ends below the row reaches its track on Metal1, with Metal4 and Metal5 beside it, which cross the other tracks. Each B head stacks up to TopMetal1 and drops to its leg pin on Metal4, Metal5 and TopMetal1, 22 um wide over the bottom dummy row. Across the channel the drop narrows to 10.5 um, leaving the room for the A stub beside it. VLAD leaves the bus on its own Metal3 sense line, which carries no current, to the right edge. The sense tap rises in the gap between the N5 run and the N2 drop (x = 232.8 um), where the N5 track above the bus is open.
+The channel holds, from the row downwards, the B head pads, the VLAD sense line, and six levels of node tracks on Metal2 and Metal3. The tracks are N5 and N0 (10 um, sharing a level), the VLAD bus (24 um), then N4, N3, N2 and N1 (14 um each). Every A unit and every bridge that ends below the row reaches its track on Metal1, with Metal4 and Metal5 beside it, which cross the other tracks. Each B head stacks up to TopMetal1 and drops to its leg pin on Metal4, Metal5 and TopMetal1, 22 um wide over the bottom dummy row. Across the channel the drop narrows to 10.5 um, leaving the room for the A stub beside it. It narrows 1 um below the lowest track, so a stub that lands there keeps 1 um from the drop's wide part, where Mn.f asks 0.6 um of two lines over 10 um wide. VLAD leaves the bus on its own Metal3 sense line, which carries no current, to the right edge. The sense tap rises in the gap between the N5 run and the N2 drop (x = 232.8 um), where the N5 track above the bus is open.
 
 ### Figures
 
-The script prints the figures of its own geometry, at the process specification's typical sheet and via resistance. A stub with Metal4 and Metal5 beside its Metal1 is counted as two paths in parallel, each with every via on its way, and every other run counts all its vias. `layout/finish_gds.py` adds the tie distance, which it measures on the finished GDS. The `wiring` command bench in `signoff/runlad_core.toml` holds them as rows, so a narrow strap fails a row instead of the build. The figures below are the wiring bench's of `signoff run signoff/runlad_core.toml -j 2 --out build/core_signoff` on commit 2f88479.
+The script prints the figures of its own geometry, at the process specification's typical sheet and via resistance. A stub with Metal4 and Metal5 beside its Metal1 is counted as two paths in parallel, each with every via on its way, and every other run counts all its vias. `layout/finish_gds.py` adds the tie distance and the smallest space beside a wide line in each of four classes of the kit's rules (M1.e, Mn.e, M1.f with Mn.f, and TM2.bR). It measures them on the merged metal of the finished GDS, every placed cell included. A line is wide where it passes the class's width, which is the part that an opening by half that width keeps, and a pair of facing edges counts where their projection on each other passes the run. No edge shields another. In the kit's deck a wide line's own edge, lying on the edge of its wide part, shields it from a line facing it, so that deck passed the case in design note "Stub over a leg's wide drop". The `wiring` command bench in `signoff/runlad_core.toml` holds them as rows, so a narrow strap fails a row instead of the build. The figures below are the wiring bench's of `signoff run signoff/runlad_core.toml` on commit ee45795.
 
 | Figure | Value | Limit |
 |---|---|---|
 | `leg_t_max_ohm`, worst thermometer leg, pin to the VLAD sense point | 1.507 ohm | 2 ohm |
 | `leg_t_spread_ohm`, spread across the thermometer legs | 0.011 ohm | 0.5 ohm |
-| `leg_b5_ohm`, bit 5, pin to N5 | 1.499 ohm | 2 ohm |
+| `leg_b5_ohm`, bit 5, pin to N5 | 1.500 ohm | 2 ohm |
 | `bridge_ohm`, N5 through RBR5 and the bus to the sense point | 0.709 ohm | 2 ohm |
 | `vrefb_rail_uv`, 0.2 mA from the VREFB port to the farthest slot | 36.53 uV | 50 uV |
 | `vss_rail_uv`, 0.2 mA from the nearer rail end to the farthest slot | 43.04 uV | 50 uV |
 | `tie_distance_um`, N+ Activ outside NWell to a substrate tie | 5.2 um | 20 um |
-| `wide_space_metal1_um` | 0.75 um | 0.22 um |
-| `wide_space_metal2to5_um` | 0.75 um | 0.24 um |
-| `wide10_space_metal_um` | 0.75 um | 0.6 um |
-| `wide_space_topmetal2_um` | 5.0 um | 5.0 um |
+| `wide_space_metal1_um`, Metal1 over 0.3 um wide, run above 1 um | 0.71 um | 0.22 um |
+| `wide_space_metal2to5_um`, Metal2 to Metal5 over 0.39 um wide, run above 1 um | 0.35 um | 0.24 um |
+| `wide10_space_metal_um`, Metal1 to Metal5 over 10 um wide, run above 10 um | 0.75 um | 0.6 um |
+| `wide_space_topmetal2_um`, TopMetal2 over 5 um wide, run above 50 um | 5.0 um | 5.0 um |
 
-The lower bits and the termination are printed too (2.05 to 2.99 ohm) but have no limit. Their node tracks run out to the ends of the row. A node point is taken where the node's bridge toward VLAD meets it, so a bit's figure includes its track to that bridge and, for N4, N2 and N0, the drop through the row. The VREFB figure takes each end of the rail from its nearer crossing (see "Leg row") and ignores the other, so it is an upper bound. The tie distance covers every N+ area of the flattened core, 438 of them, the leg cells' and the detector's included.
+The lower bits and the termination are printed too (2.05 to 2.99 ohm) but have no limit. Their node tracks run out to the ends of the row. A node point is taken where the node's bridge toward VLAD meets it, so a bit's figure includes its track to that bridge and, for N4, N2 and N0, the drop through the row. The VREFB figure takes each end of the rail from its nearer crossing (see "Leg row") and ignores the other, so it is an upper bound. The tie distance covers every N+ area of the flattened core, 438 of them, the leg cells' and the detector's included. The smallest Metal1 and Metal4 spaces lie inside leg cells, at (102.3, 133.8) um and (13.8, 97.1) um, and the smallest over 10 um is a stub's 0.75 um beside a narrowed drop.
 
 ### Linearity with the wiring added
 
@@ -99,7 +99,7 @@ The wiring moves DNL and INL by less than 0.001 LSB, as it did with the first dr
 |---|---|
 | `make layout` | `build/layout/runlad_core.gds`, the GDS of the switch cells, the leg driver, the leg cells and the detector, the figures and the unit centres (`runlad_core.units`) |
 | `make layout-picture` | the same, and `doc/runlad_core.png` |
-| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core and of each of its cells, extraction, the wiring rows, the DNL row, the gradient row and the planted strap fault |
+| `signoff run signoff/runlad_core.toml` | DRC and LVS of the core and of each of its cells, extraction, the wiring rows, the DNL row, the gradient row and the two planted faults (a narrow strap, a stub over a drop) |
 | `make gradient-test` | the gradient bench's own tests (`tests/gradient.test`), also run by `make check` |
 | `signoff extract signoff/runlad_core.toml runlad_core` | `build/extracted/runlad_core.spice` |
 
@@ -142,7 +142,7 @@ The Metal5 joins bridge the 0.8 um gaps between neighbouring cells and run throu
 | DVDD | Metal5 | both ends of the DVDD join |
 | VSS | TopMetal2 | both ends of the VSS rail |
 
-The switch lines of slots 4 to 12 run under the capacitor, below its Metal5 bottom plate on VSS. The thermometer lines sit at slots 3, 13, 4, 12, 5, 11 and 6 (THERM0 to THERM6), the binary lines at slots 0, 2, 16, 15, 14 and 10 (BIN0 to BIN5), and the termination at slot 1. DVOK stays inside the core. The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip up to the feed. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot 9. The core measures 450 um by 670.5 um (301,710 um2, the `runlad_core.area_um2` figure of `signoff run signoff/runlad_core.toml`). The mirrored array's mid-node tracks and its deeper channel below the row added 129.6 um of height to the 540.9 um of the first drawn array.
+The switch lines of slots 4 to 12 run under the capacitor, below its Metal5 bottom plate on VSS. The thermometer lines sit at slots 3, 13, 4, 12, 5, 11 and 6 (THERM0 to THERM6), the binary lines at slots 0, 2, 16, 15, 14 and 10 (BIN0 to BIN5), and the termination at slot 1. DVOK stays inside the core. The capacitor is three cmim plates of 75 um by 75 um (25 pF), the kit's largest, each fed by its own 28 um TopMetal2 strip up to the feed. The VREFB port is on the middle strip. The bottom plates are joined on Metal5 and tied to VSS through the tap in slot 9. The core measures 450 um by 670.6 um (301,752 um2, the bounding box of its GDS on commit ee45795; `signoff run signoff/runlad_core.toml` on that commit printed `runlad_core.area_um2` = 3.0175e+05). The mirrored array's mid-node tracks and its deeper channel below the row added 129.6 um of height to the 540.9 um of the first drawn array.
 
 ## Detector cell
 

@@ -73,7 +73,7 @@ Every figure below comes from one `make signoff` on commit 328ac5b (both sign-of
 | Leg skew, same direction | 0.24 ns | 0.28 ns | 0.33 ns (slow) | 0.2 ns, missed | schematic, `switch_leg` |
 | Leg skew, rising against falling | 0.88 ns | 1.13 ns | 1.45 ns (fast) | 0.2 ns, missed | schematic, `switch_leg` |
 | Model against transistors, 32 codes | | 0.0038 LSB | 0.0135 LSB (fast) | 0.5 LSB | model and extracted, `model` |
-| Area of the core | | 301,707 um2 | | | layout, `runlad_core.area_um2` |
+| Area of the core | | 301,752 um2 | | | layout, bounding box of the GDS of commit ee45795 |
 
 The glitch bench also reads the rising against falling skew on the extracted core: 2.86 to 3.00 ns at tt, 2.40 to 2.56 ns at slow and 3.36 to 3.50 ns at fast, against 0.88 to 1.45 ns on the switch-leg bench's schematic array. The function figure at slow is the output's distance from code 64 just before the first load, 4.8 us after the supply ramp; every loaded code reads within 0.13 LSB there.
 
@@ -139,7 +139,7 @@ AVDD, DVDD and VOUT through the four supply sequences at slow (`supply_avdd_firs
 
 ## Layout
 
-The core `runlad_core` holds the ladder, the switch array with its leg cells and the DVDD-present detector, and the VREFB capacitor, in 450 um by 670.5 um. The ladder's 34 units stand in one row inside a ring of dummies, each 2R leg's two units mirrored about the row's centre and the N5 and N4 bridges in the two centre columns, so every leg's centroid lies on the centre. The core is DRC clean and matches its schematic, and every wiring row holds (doc/core_layout.md). The buffers and the bias are not drawn.
+The core `runlad_core` holds the ladder, the switch array with its leg cells and the DVDD-present detector, and the VREFB capacitor, in 450 um by 670.6 um. The ladder's 34 units stand in one row inside a ring of dummies, each 2R leg's two units mirrored about the row's centre and the N5 and N4 bridges in the two centre columns, so every leg's centroid lies on the centre. The core is DRC clean and matches its schematic, and every wiring row holds (doc/core_layout.md). The buffers and the bias are not drawn.
 
 ![Core layout](runlad_core.png)
 
