@@ -22,7 +22,7 @@ WIDE_CLASSES = [
     ("wide10_space_metal_um", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"], 10.0, 10.0),  # M1.f, Mn.f
     ("wide_space_topmetal2_um", ["TopMetal2"], 5.0, 50.0),  # TM2.bR
 ]
-WIDE_SEARCH_UM = 10.0
+WIDE_SEARCH_UM = 10.0  # pairs farther apart are not measured, and a class with none stops the build
 
 
 def add_extblock(layout):
@@ -72,10 +72,11 @@ def wide_spaces(layout):
     """Give each class's smallest space in um beside a wide line, and where it lies.
 
     A line is wide where it passes the class's width, so the part that an
-    opening by half that width keeps. Every pair of facing edges, one of them
-    on a wide part, whose projection on each other passes the run is measured,
-    over the merged metal of every placed cell. No edge shields another, so a
-    wide part's edge is measured also where an edge of its own polygon lies on it.
+    opening by half that width keeps. Every pair of facing edges closer than
+    WIDE_SEARCH_UM, one of them on a wide part, whose projection on each other
+    passes the run is measured, over the merged metal of every placed cell.
+    No edge shields another, so a wide part's edge is measured also where an
+    edge of its own polygon lies on it.
     """
     top = layout.top_cell()
     dbu = layout.dbu

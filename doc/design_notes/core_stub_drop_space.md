@@ -12,4 +12,4 @@ Neither check could see it. The kit's deck measures Mn.f between the metal and i
 
 ## Fix
 
-The drops' wide part now ends 1 um below the lowest track (`channel_b_y0` in `layout/runlad_core.tcl`), and `layout/finish_gds.py` measures the four wide-line space figures on the merged metal of the finished GDS, every placed cell included, without shielding. On the old drawing it prints 0.500 um on Metal4. On the new one it prints 0.750 um, and the kit's deck run without shielding finds no pair. The planted fault `core_stub_over_drop` puts the drop back and must fail `wide10_space_metal`.
+The drops' wide part now ends 1 um below the lowest track (`channel_b_y0` in `layout/runlad_core.tcl`), and `layout/finish_gds.py` measures the four wide-line space figures on the merged metal of the finished GDS, every placed cell included, without shielding. On the old drawing it prints 0.500 um on Metal4. On the new one it prints 0.750 um. The kit's Mn.f check on Metal4, run once outside the project without shielding, found the pair on the old drawing and finds none on the new one. The planted fault `core_stub_over_drop` puts the drop back and must fail `wide10_space_metal`.
