@@ -38,14 +38,14 @@ def add_extblock(layout):
     return bodies.count()
 
 
+def merged(layout, layer):
+    """Give one layer of every placed cell, merged."""
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
+
+
 def tie_distance(layout):
     """Give the largest distance in um from N+ Activ outside NWell to a substrate tie, to 0.1 um."""
-    top = layout.top_cell()
-
-    def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-
-    activ, psd, nwell = region(ACTIV), region(PSD), region(NWELL)
+    activ, psd, nwell = merged(layout, ACTIV), merged(layout, PSD), merged(layout, NWELL)
     nplus = (activ - psd) - nwell
     ties = (activ & psd) - nwell
     if nplus.is_empty():
@@ -78,14 +78,14 @@ def wide_spaces(layout):
     No edge shields another, so a wide part's edge is measured also where an
     edge of its own polygon lies on it.
     """
-    top = layout.top_cell()
     dbu = layout.dbu
+    metals = {layer: merged(layout, numbers) for layer, numbers in METALS.items()}
     figures = []
     for name, layers, wide, run in WIDE_CLASSES:
+        half = int(round(wide / 2 / dbu))
         smallest = None
         for layer in layers:
-            metal = db.Region(top.begin_shapes_rec(layout.layer(*METALS[layer]))).merged()
-            half = int(round(wide / 2 / dbu))
+            metal = metals[layer]
             wide_part = metal.sized(-half).sized(half)
             pairs = metal.separation_check(wide_part, int(round(WIDE_SEARCH_UM / dbu)), False,
                                            db.Metrics.Euclidian, None, int(round(run / dbu)) + 1, None, False)
